@@ -1,0 +1,177 @@
+"""Waveform measurements for the HOUND benches: frequency, swing, wake-up and average power."""
+
+import argparse
+import math
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_wrdata(path, names):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})") from error
+
+    lines = [line for line in text.splitlines() if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path}: empty waveform file")
+
+    header = lines[0].split()
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)} in header {' '.join(header)}")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(header):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: not a number ({error})") from error
+
+    data = np.array(rows)
+    if len(data) < 2:
+        raise MeasureError(f"{path}: fewer than two samples")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: NaN or infinite sample")
+
+    time = data[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+
+    columns = {name: data[:, header.index(name)] for name in names}
+    return time, columns
+
+
+def crossings(time, value, level, edge="rise"):
+    """Times at which value crosses level on the given edge, linearly interpolated."""
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"unknown edge {edge!r}")
+
+    above = value > level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+
+    v0 = value[index]
+    v1 = value[index + 1]
+    t0 = time[index]
+    t1 = time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def first_edge(time, value, level, edge="rise"):
+    found = crossings(time, value, level, edge)
+    if len(found) == 0:
+        raise MeasureError(f"no {edge} edge through {level:g}")
+    return found[0]
+
+
+def cycles(time, value, start=None):
+    """Start times of whole cycles, from rising crossings of the midline after start."""
+    if start is not None:
+        keep = time >= start
+        time, value = time[keep], value[keep]
+    if len(time) < 2:
+        raise MeasureError("no samples in the measurement window")
+
+    midline = 0.5 * (value.max() + value.min())
+    edges = crossings(time, value, midline, "rise")
+    if len(edges) < 3:
+        raise MeasureError(f"only {len(edges)} rising crossings in the window, need 3 or more")
+    return edges
+
+
+def peak_to_peak(time, value, edges):
+    """Peak-to-peak value of each cycle between successive edges."""
+    result = []
+    for begin, end in zip(edges[:-1], edges[1:]):
+        inside = (time >= begin) & (time < end)
+        if not np.any(inside):
+            raise MeasureError(f"no samples between {begin:g} s and {end:g} s")
+        result.append(value[inside].max() - value[inside].min())
+    return np.array(result)
+
+
+def frequency(time, value, start=None, count=10):
+    edges = cycles(time, value, start)[-(count + 1):]
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def swing(time, value, start=None, count=10):
+    edges = cycles(time, value, start)[-(count + 1):]
+    return float(np.mean(peak_to_peak(time, value, edges)))
+
+
+def wakeup(time, value, enable_time, tolerance=0.1, count=10):
+    """Time from enable until every later cycle's swing lies within tolerance of the final swing."""
+    edges = cycles(time, value, enable_time)
+    swings = peak_to_peak(time, value, edges)
+    if len(swings) < count + 1:
+        raise MeasureError(f"only {len(swings)} cycles after enable, need {count + 1} or more")
+
+    final = np.mean(swings[-count:])
+    outside = np.nonzero(np.abs(swings - final) > tolerance * final)[0]
+    if len(outside) == 0:
+        settled = edges[0]
+    else:
+        last = outside[-1]
+        if last >= len(swings) - count:
+            raise MeasureError("swing has not settled within the run")
+        settled = edges[last + 1]
+    return settled - enable_time
+
+
+def average(time, value, start, stop):
+    keep = (time >= start) & (time <= stop)
+    if np.count_nonzero(keep) < 2 or stop <= start:
+        raise MeasureError(f"no samples to average between {start:g} s and {stop:g} s")
+    return float(np.trapezoid(value[keep], time[keep]) / (time[keep][-1] - time[keep][0]))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Measure an oscillator waveform written by ngspice wrdata.")
+    parser.add_argument("wave", help="wrdata file with wr_singlescale and wr_vecnames")
+    parser.add_argument("--signal", default="v(out)", help="column of the oscillator output")
+    parser.add_argument("--enable", default="v(en)", help="column of the enable input")
+    parser.add_argument("--supply", default="i(vdd)", help="column of the supply current (negative out of the source)")
+    parser.add_argument("--vdd", type=float, required=True, help="supply voltage, V")
+    parser.add_argument("--window", type=float, default=1e-3, help="length of the settled window at the end, s")
+    args = parser.parse_args(argv)
+
+    try:
+        time, columns = read_wrdata(args.wave, [args.signal, args.enable, args.supply])
+        signal = columns[args.signal]
+        enable = columns[args.enable]
+        start = time[-1] - args.window
+
+        enable_time = first_edge(time, enable, 0.5 * args.vdd, "rise")
+        freq = frequency(time, signal, start)
+        pp = swing(time, signal, start)
+        wake = wakeup(time, signal, enable_time)
+        power = -average(time, columns[args.supply], start, time[-1]) * args.vdd
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in (("freq_hz", freq), ("swing_mvpp", pp * 1e3),
+                        ("wakeup_ms", wake * 1e3), ("power_uw", power * 1e6)):
+        if not math.isfinite(value):
+            print(f"measure: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

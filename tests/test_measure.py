@@ -1,0 +1,122 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import measure
+
+CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).parent.parent
+
+
+def load(name):
+    return measure.read_wrdata(CASES / name, ["v(out)", "v(en)", "i(vdd)"])
+
+
+def run_cli(name):
+    return subprocess.run([sys.executable, "-m", "model.measure", str(CASES / name), "--vdd", "1.8"],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+def figures(stdout):
+    result = {}
+    for line in stdout.splitlines():
+        name, value = line.split(" = ")
+        result[name] = float(value)
+    return result
+
+
+def test_frequency_and_swing_of_known_sine():
+    time, columns = load("sine_growing.txt")
+    start = time[-1] - 1e-3
+    assert measure.frequency(time, columns["v(out)"], start) == pytest.approx(10e3, rel=2e-3)
+    assert measure.swing(time, columns["v(out)"], start) == pytest.approx(0.5, rel=1e-2)
+
+
+def test_half_frequency_is_told_apart():
+    time, columns = load("sine_5k.txt")
+    start = time[-1] - 1e-3
+    assert measure.frequency(time, columns["v(out)"], start) == pytest.approx(5e3, rel=2e-3)
+    assert measure.swing(time, columns["v(out)"], start) == pytest.approx(0.2, rel=1e-2)
+
+
+def test_wakeup_of_growing_envelope():
+    time, columns = load("sine_growing.txt")
+    enable_time = measure.first_edge(time, columns["v(en)"], 0.9, "rise")
+    assert enable_time == pytest.approx(0.2e-3, abs=3e-6)
+    # analytic 0.691 ms, rounded up to the next cycle start
+    assert 0.69e-3 <= measure.wakeup(time, columns["v(out)"], enable_time) <= 0.80e-3
+
+
+def test_wakeup_of_decaying_envelope():
+    time, columns = load("sine_decaying.txt")
+    enable_time = measure.first_edge(time, columns["v(en)"], 0.9, "rise")
+    # analytic 0.899 ms, rounded up to the next cycle start
+    assert 0.89e-3 <= measure.wakeup(time, columns["v(out)"], enable_time) <= 1.0e-3
+
+
+def test_enable_edges_are_not_swapped():
+    time, columns = load("sine_growing.txt")
+    assert measure.first_edge(time, columns["v(en)"], 0.9, "rise") == pytest.approx(0.2e-3, abs=3e-6)
+    assert measure.first_edge(time, columns["v(en)"], 0.9, "fall") == pytest.approx(2.9e-3, abs=3e-6)
+
+
+def test_crossings_interpolate_on_the_right_edge():
+    time = np.linspace(0.0, 1.0, 11)
+    value = np.array([0, 1, 2, 3, 2, 1, 0, 1, 2, 3, 2], dtype=float)
+    assert measure.crossings(time, value, 1.5, "rise") == pytest.approx([0.15, 0.75])
+    assert measure.crossings(time, value, 1.5, "fall") == pytest.approx([0.45])
+
+
+def test_average_sign_of_supply_current():
+    time, columns = load("sine_growing.txt")
+    assert measure.average(time, columns["i(vdd)"], 1e-3, 2e-3) == pytest.approx(-5e-6)
+
+
+def test_command_line_prints_all_figures():
+    result = run_cli("sine_growing.txt")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["freq_hz"] == pytest.approx(10e3, rel=2e-3)
+    assert values["swing_mvpp"] == pytest.approx(500, rel=1e-2)
+    assert 0.69 <= values["wakeup_ms"] <= 0.80
+    assert values["power_uw"] == pytest.approx(9.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("empty.txt", "empty waveform"),
+    ("garbled.txt", "fields"),
+    ("truncated.txt", "rising crossings"),
+    ("flat.txt", "rising crossings"),
+    ("no_such_file.txt", "cannot read"),
+])
+def test_bad_waveforms_fail_with_a_message(name, message):
+    result = run_cli(name)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert message in result.stderr
+
+
+def test_garbled_number_is_refused(tmp_path):
+    lines = (CASES / "sine_growing.txt").read_text().splitlines()
+    lines[10] = lines[10].replace("e-", "x-", 1)
+    path = tmp_path / "bad.txt"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        measure.read_wrdata(path, ["v(out)"])
+
+
+def test_missing_column_is_refused():
+    with pytest.raises(measure.MeasureError, match="no column"):
+        measure.read_wrdata(CASES / "sine_growing.txt", ["v(drive)"])
+
+
+def test_time_must_increase(tmp_path):
+    lines = (CASES / "sine_growing.txt").read_text().splitlines()
+    lines[5], lines[6] = lines[6], lines[5]
+    path = tmp_path / "reversed.txt"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError, match="does not increase"):
+        measure.read_wrdata(path, ["v(out)"])
