@@ -144,13 +144,15 @@ def main(argv=None):
     parser.add_argument("wave", help="wrdata file with wr_singlescale and wr_vecnames")
     parser.add_argument("--signal", default="v(out)", help="column of the oscillator output")
     parser.add_argument("--enable", default="v(en)", help="column of the enable input")
-    parser.add_argument("--supply", default="i(vdd)", help="column of the supply current (negative out of the source)")
+    parser.add_argument("--supply", default="i(vdd)",
+                        help="column of the supply current (negative out of the source); 'none' skips power")
     parser.add_argument("--vdd", type=float, required=True, help="supply voltage, V")
     parser.add_argument("--window", type=float, default=1e-3, help="length of the settled window at the end, s")
     args = parser.parse_args(argv)
 
     try:
-        time, columns = read_wrdata(args.wave, [args.signal, args.enable, args.supply])
+        names = [args.signal, args.enable] + ([] if args.supply == "none" else [args.supply])
+        time, columns = read_wrdata(args.wave, names)
         signal = columns[args.signal]
         enable = columns[args.enable]
         start = time[-1] - args.window
@@ -159,13 +161,15 @@ def main(argv=None):
         freq = frequency(time, signal, start)
         pp = swing(time, signal, start)
         wake = wakeup(time, signal, enable_time)
-        power = -average(time, columns[args.supply], start, time[-1]) * args.vdd
+        results = [("freq_hz", freq), ("swing_mvpp", pp * 1e3), ("wakeup_ms", wake * 1e3)]
+        if args.supply != "none":
+            power = -average(time, columns[args.supply], start, time[-1]) * args.vdd
+            results.append(("power_uw", power * 1e6))
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1
 
-    for name, value in (("freq_hz", freq), ("swing_mvpp", pp * 1e3),
-                        ("wakeup_ms", wake * 1e3), ("power_uw", power * 1e6)):
+    for name, value in results:
         if not math.isfinite(value):
             print(f"measure: {name} is not finite", file=sys.stderr)
             return 1

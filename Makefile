@@ -1,0 +1,72 @@
+# HOUND: build, simulate and sign off
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all build sim test unit logic signoff clean
+all: build
+
+build: ctrl
+
+# Whole circuit at the typical corner: frequency, swing, wake-up and power
+sim: build
+	$(SIGNOFF) sim signoff/hound.toml osc --corner tt
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+logic: ctrl-logic
+
+# Every configuration in signoff/; SIGNOFF FAIL or ERROR stops make
+signoff: build
+	@for config in $(CONFIGS); do \
+		echo "== $(SIGNOFF) run $$config"; \
+		$(SIGNOFF) run $$config || exit $$?; \
+	done
+
+test: build unit signoff
+
+clean:
+	rm -rf build
+
+# Controller: RTL image for d_cosim, gate netlist, kit cells and the logic bench
+
+SC_HD_DIR ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+CTRL_DIR := build/ctrl
+CTRL_VIEWS := $(CTRL_DIR)/hound_ctrl_cosim.spice $(CTRL_DIR)/hound_ctrl_gates.spice $(CTRL_DIR)/sc_cells.spice
+
+.PHONY: ctrl ctrl-logic
+.DELETE_ON_ERROR:
+
+ctrl: $(CTRL_VIEWS) $(CTRL_DIR)/ctrl_smoke_gates.sp
+
+$(CTRL_DIR):
+	mkdir -p $@
+
+# RTL image and the co-simulation wrapper; d_cosim runs in each bench's own folder, so the image path is absolute
+$(CTRL_DIR)/hound_ctrl.vvp: rtl/hound_ctrl.sv | $(CTRL_DIR)
+	iverilog -g2012 -Wall -s hound_ctrl -o $@ $<
+
+$(CTRL_DIR)/hound_ctrl_cosim.spice: ip/hound_ctrl_cosim.spice.in $(CTRL_DIR)/hound_ctrl.vvp | $(CTRL_DIR)
+	sed 's|@VVP@|$(abspath $(CTRL_DIR)/hound_ctrl.vvp)|' $< > $@
+
+# Gate netlist and the kit cells that both views use
+$(CTRL_DIR)/sc_hd_tt.lib: | $(CTRL_DIR)
+	ln -sf $(SC_HD_DIR)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib $@
+
+$(CTRL_DIR)/hound_ctrl_synth.json: rtl/hound_ctrl.sv synth/hound_ctrl.ys $(CTRL_DIR)/sc_hd_tt.lib
+	yosys -q -l $(CTRL_DIR)/yosys.log synth/hound_ctrl.ys
+
+$(CTRL_DIR)/hound_ctrl_gates.spice $(CTRL_DIR)/sc_cells.spice &: $(CTRL_DIR)/hound_ctrl_synth.json scripts/gates_to_spice.py
+	python3 scripts/gates_to_spice.py --netlist $< --kit $(SC_HD_DIR)/spice/sky130_fd_sc_hd.spice \
+		--out $(CTRL_DIR)/hound_ctrl_gates.spice --cells-out $(CTRL_DIR)/sc_cells.spice \
+		--extra-cells sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__buf_2
+
+# The smoke deck again, on the gate netlist
+$(CTRL_DIR)/ctrl_smoke_gates.sp: benches/ctrl_smoke.sp | $(CTRL_DIR)
+	sed 's|^\.include build/ctrl/hound_ctrl_cosim\.spice$$|.include build/ctrl/hound_ctrl_gates.spice|' $< > $@
+	grep -q '^\.include build/ctrl/hound_ctrl_gates\.spice$$' $@
+
+ctrl-logic:
+	python3 scripts/logic_bench.py

@@ -1,0 +1,28 @@
+"""drift bench: frequency at code 8 at 0, 27 and 70 C on the corner's process and supply (box method)."""
+
+import sys
+
+from hound_tran import RunError, environment, run
+
+TEMPERATURES = (0, 27, 70)
+CODE = 8
+
+
+def main():
+    try:
+        env = environment()
+        frequency = {temp: run(f"drift_{temp}c", CODE, temp, env["SIGNOFF_VDD"])[0] for temp in TEMPERATURES}
+    except RunError as error:
+        print(f"drift: {error}", file=sys.stderr)
+        return 1
+
+    span = max(TEMPERATURES) - min(TEMPERATURES)
+    drift = (max(frequency.values()) - min(frequency.values())) / frequency[27] / span * 1e6
+    for temp in TEMPERATURES:
+        print(f"f_{temp}c_hz = {frequency[temp]:.6g}")
+    print(f"drift_ppm_per_c = {drift:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

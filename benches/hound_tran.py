@@ -1,0 +1,110 @@
+"""Whole-circuit transient runs for the command benches (trim, drift): write a deck, run ngspice, measure."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import measure  # noqa: E402
+
+CONTROLLER = ROOT / "build" / "ctrl" / "hound_ctrl_cosim.spice"
+
+DECK = """HOUND {name}: whole circuit at code {code}, {temp} C, {vdd} V
+.include {header}
+.include {netlist}
+.include {root}/ip/hound.spice
+.include {controller}
+
+Vdd vdd 0 {vdd}
+
+* 200 kHz clock and enable, through a source impedance
+Vclk clks 0 PULSE(0 {vdd} 1u 5n 5n 2.495u 5u)
+Rclk clks clk 1k
+Ven ens 0 PWL(0 0 100u 0 100.005u {vdd})
+Ren ens en 1k
+
+* trim code
+{trim}
+Xhound vdd 0 clk en t0 t1 t2 t3 out ready hound
+Cload out 0 10p
+
+.control
+save v(out) v(en)
+tran 1u {stop}
+linearize v(out) v(en)
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.txt v(out) v(en)
+.endc
+.end
+"""
+
+
+class RunError(Exception):
+    pass
+
+
+def environment():
+    """Corner settings that signoff passes to a command bench."""
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SIGNOFF_VDD"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise RunError(f"not set: {', '.join(missing)} (run under signoff)")
+    return {name: os.environ[name] for name in names}
+
+
+def trim_lines(code, vdd):
+    if not 0 <= code <= 15:
+        raise RunError(f"trim code {code} out of 0..15")
+    lines = []
+    for bit in range(4):
+        if code >> bit & 1:
+            lines.append(f"Vt{bit} t{bit}s 0 {vdd}\nRt{bit} t{bit}s t{bit} 1k")
+        else:
+            lines.append(f"Rt{bit} t{bit} 0 1k")
+    return "\n".join(lines)
+
+
+def header_at(header, temp, vdd, path):
+    """Copy the corner's header with temperature and supply replaced, process and mismatch kept."""
+    text = Path(header).read_text()
+    text, temps = re.subn(r"^\.temp .*$", f".temp {temp}", text, flags=re.M)
+    text, supplies = re.subn(r"^\.param vdd=.*$", f".param vdd={vdd}", text, flags=re.M)
+    if temps != 1 or supplies != 1:
+        raise RunError(f"{header}: expected one .temp and one .param vdd line")
+    Path(path).write_text(text)
+    return path
+
+
+def run(name, code, temp, vdd, stop="3.5m", window=1e-3):
+    """Run the whole circuit from enable and return (frequency, swing) over the last window."""
+    env = environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    if not CONTROLLER.exists():
+        raise RunError(f"{CONTROLLER} is missing (make build)")
+
+    header = header_at(env["SIGNOFF_HEADER"], temp, vdd, folder / f"{name}.header.spice")
+    deck = folder / f"{name}.sp"
+    deck.write_text(DECK.format(name=name, code=code, temp=temp, vdd=vdd, header=header,
+                                netlist=env["SIGNOFF_NETLIST"], root=ROOT, controller=CONTROLLER,
+                                trim=trim_lines(code, vdd), stop=stop))
+
+    log = folder / f"{name}.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT)
+    text = log.read_text()
+    if result.returncode != 0 or re.search(r"^Error|fatal", text, flags=re.M | re.I):
+        raise RunError(f"ngspice failed on {deck}, see {log}")
+
+    try:
+        time, columns = measure.read_wrdata(folder / f"{name}.txt", ["v(out)"])
+        start = time[-1] - window
+        return (measure.frequency(time, columns["v(out)"], start),
+                measure.swing(time, columns["v(out)"], start))
+    except measure.MeasureError as error:
+        raise RunError(f"{name}: {error}") from error

@@ -1,0 +1,88 @@
+Design review
+=============
+
+The plan was read before any design work by reviewers who had no part in it, working by hand from the
+requirements and the plan. They found the nine faults below. Each fix is in the circuit, and each fault has a bench
+or a run in the project. A fault whose test is not built yet says so in the last column and stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - With GBW 3 MHz and a noise gain near 38 the inverting stage lags 7 to 8 degrees at 10 to 12 kHz, which raises
+       the ladder's critical gain to 37 to 40 against a stage gain of 33. The loop gain is then 0.82 to 0.93 and
+       nothing oscillates, at any corner.
+     - high
+     - GBW near 8 MHz, stage gain near 40 (Rf/Rin), sized at code 15 with the follower and node loads included.
+     - ``loop`` prints the stage's closed-loop gain and lag at 10 kHz (``stage_gain``, ``stage_phase_deg``).
+       ``loopgain`` opens the whole loop at drive and prints the gain at its 180 degree point at codes 0 and 15
+       (``gain_code0``, ``gain_code15``, rows ``loop_gain_code0`` and ``loop_gain_code15``, at least 1.10).
+       ``function_tt`` on ``osc``.
+   * - R2
+     - The envelope grows by e only every 550 to 700 us, so a 10 mV release step reaches 90 % of the final amplitude
+       2.2 to 2.6 ms after release, and offsets of random sign set that step.
+     - high
+     - Until release, hound_gain holds drive at vss with the op-amp's output stage off, so the start step is the
+       whole distance from vss to the stage's operating point, with a fixed sign.
+     - ``osc`` prints ``wakeup_ms`` at every corner. The release step (``release_step_mv``) is printed by
+       ``osc`` and is not yet run over the eight mismatch samples of ``function_mismatch``; the model's time
+       integration from the same step is not built yet (pending ``model_agreement``).
+   * - R3
+     - With the wide device of the dVGS pair on vss, the SC node settles at U_T ln K, so I_PTAT is 0.71 of plan and
+       the frequency goes as 1/n of the ladder pairs.
+     - high
+     - The wide device and the three ladder pairs have their bodies on their own sources (isolated p-wells).
+     - ``startup`` prints ``iptat_na`` and ``vsc_mv`` at every corner. ``drift`` at tt. ``trim`` at slow and
+       fast.
+   * - R4
+     - At fast, 70 C with en low, the output follower's source is pulled to vss while its gate sits above, so the
+       native device conducts microamps; the main follower has the same path through Rin and Rf.
+     - high
+     - A pfet_01v8 header in series with the drain of every native device, off in power-down. The output's pull-down
+       sits behind the header. The reference's start-up branch is disabled by run.
+     - ``powerdown`` at fast prints each native group's drain current (``native_follow_na``,
+       ``native_replica_na``, ``native_outbuf_na``) beside ``idd_na``.
+   * - R5
+     - With the clock running in power-down, the controller's leakage and clock power take 70 to 110 nA of the
+       100 nA limit.
+     - medium
+     - clk is gated by en in one NAND2 at the pin, so nothing is clocked in power-down, and en low clears every
+       flip-flop.
+     - ``powerdown`` runs the controller's gate netlist at transistor level and prints its own supply current
+       (``ctrl_idd_na``) from a second copy on its own supply source.
+   * - R6
+     - Only the synchroniser had an asynchronous clear, so the counter could power up past its terminal count, assert
+       release and ready early, and keep ready high through power-down; in Icarus the counter stayed unknown.
+     - medium
+     - en low clears every controller flip-flop asynchronously; release and ready are ANDed with run.
+     - The controller's self-checking bench (power-up with en low, the counter forced to its terminal count, a
+       one-clock en pulse after ready) and its reset test. The ``logic`` bench is built; the rows ``logic_bench``
+       and ``logic_reset`` are judged by it.
+   * - R7
+     - The loop broken in the inverting stage crosses unity near GBW/40, so reporting that crossing as GBW fails the
+       1.5 MHz row for a good op-amp. The reference's branch current carries about 10 % of 200 kHz ripple, so a 2 %
+       settling window never closes.
+     - medium
+     - ``gbw_mhz`` comes from the op-amp's own differential gain in the same AC run, and start-up settling is judged
+       on the current averaged over each clock period.
+     - ``loop`` (``gbw_mhz``, ``phase_margin_deg``). ``startup`` (``settle_us`` on the per-period average).
+   * - R8
+     - The trim step is 1/(32 + code), 1.56 % at code 0 and steeper where the amplifier's lag grows with alpha, and a
+       trim that only computes the code can land 2.9 % off where the neighbour gives 0.3 %.
+     - medium
+     - The trim runs the computed code and its neighbour and keeps the better.
+     - ``trim`` (``error_pct``) at every corner. The end steps at codes 0 and 15 against the 1/(32 + code) law
+       are printed by ``steps`` at tt (``step_code0_pct``, ``step_code15_pct`` and their ideal values).
+   * - R9
+     - A 6 ms whole-circuit run takes 5 to 15 minutes of CPU, so the long transients alone would take about
+       45 minutes of CI.
+     - medium
+     - Only ``osc`` runs 6 ms from a true start; ``trim`` and ``drift`` run 3.5 ms each.
+     - CPU time of each bench at each corner, and of one whole ``signoff run``, in ``doc/cpu_time.rst``.

@@ -1,0 +1,138 @@
+* hound_gain: input and feedback resistors of the inverting stage, and the start hold
+* Typed out by scripts/gen_hound_gain.py; edit the script, not this file.
+
+.subckt hound_gain vdd vss vf inn out release
+
+* release inverter
+XMin releaseb release vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4
+XMip releaseb release vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4
+
+* start hold
+* about 1 kohm when on, against the 0.1 uA that Rf brings from inn, so out stays within 0.1 mV of vss
+XMhold out releaseb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* Rin, one 200 kohm unit
+XRin vf inn vss sky130_fd_pr__res_high_po_0p35 l=200
+
+* Rf, 50 units in series
+* Rf is built from Rin's unit so the gain is a ratio. Splitting it also spreads its capacitance
+* to substrate along its length, which sets the stage's phase.
+XRf1 inn f1 vss sky130_fd_pr__res_high_po_0p35 l=200
+XRf2 f1 f2 vss sky130_fd_pr__res_high_po_0p35 l=200
+XRf3 f2 f3 vss sky130_fd_pr__res_high_po_0p35 l=200
+XRf4 f3 f4 vss sky130_fd_pr__res_high_po_0p35 l=200
+XRf5 f4 f5 vss sky130_fd_pr__res_high_po_0p35 l=200
+XRf6 f5 f6 vss sky130_fd_pr__res_high_po_0p35 l=200
+XRf7 f6 f7 vss sky130_fd_pr__res_high_po_0p35 l=200
+XRf8 f7 f8 vss sky130_fd_pr__res_high_po_0p35 l=200
+XRf9 f8 f9 vss sky130_fd_pr__res_high_po_0p35 l=200
+XRf10 f9 f10 vss sky130_fd_pr__res_high_po_0p35 l=200
+XRf11 f10 f11 vss sky130_fd_pr__res_high_po_0p35 l=200
+XRf12 f11 f12 vss sky130_fd_pr__res_high_po_0p35 l=200
+XRf13 f12 f13 vss sky130_fd_pr__res_high_po_0p35 l=200
+XRf14 f13 f14 vss sky130_fd_pr__res_high_po_0p35 l=200
+XRf15 f14 f15 vss sky130_fd_pr__res_high_po_0p35 l=200
+XRf16 f15 f16 vss sky130_fd_pr__res_high_po_0p35 l=200
+XRf17 f16 f17 vss sky130_fd_pr__res_high_po_0p35 l=200
+XRf18 f17 f18 vss sky130_fd_pr__res_high_po_0p35 l=200
+XRf19 f18 f19 vss sky130_fd_pr__res_high_po_0p35 l=200
+XRf20 f19 f20 vss sky130_fd_pr__res_high_po_0p35 l=200
+XRf21 f20 f21 vss sky130_fd_pr__res_high_po_0p35 l=200
+XRf22 f21 f22 vss sky130_fd_pr__res_high_po_0p35 l=200
+XRf23 f22 f23 vss sky130_fd_pr__res_high_po_0p35 l=200
+XRf24 f23 f24 vss sky130_fd_pr__res_high_po_0p35 l=200
+XRf25 f24 f25 vss sky130_fd_pr__res_high_po_0p35 l=200
+XRf26 f25 f26 vss sky130_fd_pr__res_high_po_0p35 l=200
+XRf27 f26 f27 vss sky130_fd_pr__res_high_po_0p35 l=200
+XRf28 f27 f28 vss sky130_fd_pr__res_high_po_0p35 l=200
+XRf29 f28 f29 vss sky130_fd_pr__res_high_po_0p35 l=200
+XRf30 f29 f30 vss sky130_fd_pr__res_high_po_0p35 l=200
+XRf31 f30 f31 vss sky130_fd_pr__res_high_po_0p35 l=200
+XRf32 f31 f32 vss sky130_fd_pr__res_high_po_0p35 l=200
+XRf33 f32 f33 vss sky130_fd_pr__res_high_po_0p35 l=200
+XRf34 f33 f34 vss sky130_fd_pr__res_high_po_0p35 l=200
+XRf35 f34 f35 vss sky130_fd_pr__res_high_po_0p35 l=200
+XRf36 f35 f36 vss sky130_fd_pr__res_high_po_0p35 l=200
+XRf37 f36 f37 vss sky130_fd_pr__res_high_po_0p35 l=200
+XRf38 f37 f38 vss sky130_fd_pr__res_high_po_0p35 l=200
+XRf39 f38 f39 vss sky130_fd_pr__res_high_po_0p35 l=200
+XRf40 f39 f40 vss sky130_fd_pr__res_high_po_0p35 l=200
+XRf41 f40 f41 vss sky130_fd_pr__res_high_po_0p35 l=200
+XRf42 f41 f42 vss sky130_fd_pr__res_high_po_0p35 l=200
+XRf43 f42 f43 vss sky130_fd_pr__res_high_po_0p35 l=200
+XRf44 f43 f44 vss sky130_fd_pr__res_high_po_0p35 l=200
+XRf45 f44 f45 vss sky130_fd_pr__res_high_po_0p35 l=200
+XRf46 f45 f46 vss sky130_fd_pr__res_high_po_0p35 l=200
+XRf47 f46 f47 vss sky130_fd_pr__res_high_po_0p35 l=200
+XRf48 f47 f48 vss sky130_fd_pr__res_high_po_0p35 l=200
+XRf49 f48 f49 vss sky130_fd_pr__res_high_po_0p35 l=200
+XRf50 f49 out vss sky130_fd_pr__res_high_po_0p35 l=200
+
+* lead across Rf
+* Rf's own capacitance delays its current by about R*C/6, which left under 10 deg of phase
+* margin at the loop's crossover. Cf cancels most of it and scales with Rf. Bottom plate on out.
+XCf inn out sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2
+
+* poly sidewall to substrate
+* The kit's model of res_high_po has the area term only. The edges add 55 aF/um each (the
+* extraction rules' poly perimeter value), 22 fF per unit, put half at each end. They follow the
+* kit's corner factor for poly over field oxide.
+Csvf vf vss {11f*sw_fox_poly_cap}
+Csinn inn vss {22f*sw_fox_poly_cap}
+Csf1 f1 vss {22f*sw_fox_poly_cap}
+Csf2 f2 vss {22f*sw_fox_poly_cap}
+Csf3 f3 vss {22f*sw_fox_poly_cap}
+Csf4 f4 vss {22f*sw_fox_poly_cap}
+Csf5 f5 vss {22f*sw_fox_poly_cap}
+Csf6 f6 vss {22f*sw_fox_poly_cap}
+Csf7 f7 vss {22f*sw_fox_poly_cap}
+Csf8 f8 vss {22f*sw_fox_poly_cap}
+Csf9 f9 vss {22f*sw_fox_poly_cap}
+Csf10 f10 vss {22f*sw_fox_poly_cap}
+Csf11 f11 vss {22f*sw_fox_poly_cap}
+Csf12 f12 vss {22f*sw_fox_poly_cap}
+Csf13 f13 vss {22f*sw_fox_poly_cap}
+Csf14 f14 vss {22f*sw_fox_poly_cap}
+Csf15 f15 vss {22f*sw_fox_poly_cap}
+Csf16 f16 vss {22f*sw_fox_poly_cap}
+Csf17 f17 vss {22f*sw_fox_poly_cap}
+Csf18 f18 vss {22f*sw_fox_poly_cap}
+Csf19 f19 vss {22f*sw_fox_poly_cap}
+Csf20 f20 vss {22f*sw_fox_poly_cap}
+Csf21 f21 vss {22f*sw_fox_poly_cap}
+Csf22 f22 vss {22f*sw_fox_poly_cap}
+Csf23 f23 vss {22f*sw_fox_poly_cap}
+Csf24 f24 vss {22f*sw_fox_poly_cap}
+Csf25 f25 vss {22f*sw_fox_poly_cap}
+Csf26 f26 vss {22f*sw_fox_poly_cap}
+Csf27 f27 vss {22f*sw_fox_poly_cap}
+Csf28 f28 vss {22f*sw_fox_poly_cap}
+Csf29 f29 vss {22f*sw_fox_poly_cap}
+Csf30 f30 vss {22f*sw_fox_poly_cap}
+Csf31 f31 vss {22f*sw_fox_poly_cap}
+Csf32 f32 vss {22f*sw_fox_poly_cap}
+Csf33 f33 vss {22f*sw_fox_poly_cap}
+Csf34 f34 vss {22f*sw_fox_poly_cap}
+Csf35 f35 vss {22f*sw_fox_poly_cap}
+Csf36 f36 vss {22f*sw_fox_poly_cap}
+Csf37 f37 vss {22f*sw_fox_poly_cap}
+Csf38 f38 vss {22f*sw_fox_poly_cap}
+Csf39 f39 vss {22f*sw_fox_poly_cap}
+Csf40 f40 vss {22f*sw_fox_poly_cap}
+Csf41 f41 vss {22f*sw_fox_poly_cap}
+Csf42 f42 vss {22f*sw_fox_poly_cap}
+Csf43 f43 vss {22f*sw_fox_poly_cap}
+Csf44 f44 vss {22f*sw_fox_poly_cap}
+Csf45 f45 vss {22f*sw_fox_poly_cap}
+Csf46 f46 vss {22f*sw_fox_poly_cap}
+Csf47 f47 vss {22f*sw_fox_poly_cap}
+Csf48 f48 vss {22f*sw_fox_poly_cap}
+Csf49 f49 vss {22f*sw_fox_poly_cap}
+Csout out vss {11f*sw_fox_poly_cap}
+
+* wire loads
+* a jumper between units is under 1 fF and is left in the sidewall figures
+Cwreleaseb releaseb vss 1f
+* Cf's bottom plate
+Cwcfplate out vss 4f
+.ends hound_gain
