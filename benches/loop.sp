@@ -1,12 +1,17 @@
 HOUND loop: op-amp in its inverting stage, loop broken at the op-amp's output by Tian's method, real loads
 
+* Two copies of the stage are solved together. The first has its input held by 10 kohm and gives the op-amp's
+* gain-bandwidth and the closed stage's gain and lag. The second sits in the whole oscillator at code 8, so that
+* above 100 kHz, where the ladder capacitors pass drive to node3 and the follower passes it to vf, Rin closes a
+* second feedback path around the op-amp. Its phase margin is judged as well; the row takes the worse.
+
 * supplies and references
 Vdd vdd 0 {vdd}
 Vref vref 0 {vdd/2}
 
-* bias line as hound_ref makes it, 4 x I_PTAT scaled to the corner's temperature
-Bbias vdd ibias I=88n*(temper+273.15)/300.15
-XMdn ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* bias lines as hound_ref makes them (stand-in, benches/standin_bias.inc)
+Vss vss 0 0
+.include benches/standin_bias.inc
 
 * followers' outputs, 10 kohm from vref; the signal enters on vf
 Vsig vsig vref dc 0 ac 0
@@ -33,24 +38,59 @@ Cwinn inn 0 10f
 Cwvf vf 0 20f
 Cwvr vr 0 20f
 
+* whole oscillator at code 8, broken between the op-amp output (wopout) and drive (wdrive)
+Bwiptat vdd wvbn I=24.3n*(temper+273.15)/300.15*sw_cap_mim_ca/2.0e-15*((26+sw_cap_mim_dw*1e6)/26.15)^2
+XWvbn1 wvbn wvbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XWvbn2 wvbn wvbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XWvbn3 wvbn wvbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XWvbn4 wvbn wvbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58
+Bwibias vdd wibias I=4*24.3n*(temper+273.15)/300.15*sw_cap_mim_ca/2.0e-15*((26+sw_cap_mim_dw*1e6)/26.15)^2
+XWibias wibias wibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+Vwt3 wtrim3 0 {vdd}
+XWdiv vdd vss vdd wvref hound_divider
+XWladder vdd vss wdrive wnode3 wvref wvbn vdd vss vss vss wtrim3 hound_ladder
+XWfollow vdd vss wibias vdd wnode3 wvref wvf wvr hound_follower
+XWgain vdd vss wvf winn wdrive vdd hound_gain
+XWopamp vdd vss wvr winn wopout wibias vdd vdd hound_opamp
+XWout vdd vss wdrive wout wibias vdd hound_outbuf
+Cwload wout 0 10p
+Vwinj wdrive wopout dc 0 ac 0
+Iwinj 0 wopout dc 0 ac 0
+Cwwdrive wdrive vss 40f
+Cwwnode3 wnode3 vss 15f
+Cwwvf wvf vss 20f
+Cwwvr wvr vss 20f
+Cwwinn winn vss 10f
+Cwwibias wibias vss 60f
+Cwwvbn wvbn vss 30f
+Cwwvref wvref vss 40f
+
 .control
-save vf vr inn drive opout vinj#branch
+save vf vr inn drive opout vinj#branch wopout wdrive vwinj#branch
 
 * voltage injection
 alter @vinj[acmag]=1
+alter @vwinj[acmag]=1
 ac dec 50 1 100meg
 let va = v(opout)
 let vb = v(drive)
+let wva = v(wopout)
+let wvb = v(wdrive)
 
 * current injection
 alter @vinj[acmag]=0
+alter @vwinj[acmag]=0
 alter @iinj[acmag]=1
+alter @iwinj[acmag]=1
 ac dec 50 1 100meg
 let ib = -i(vinj)
 let ia = ib - 1
+let wib = -i(vwinj)
+let wia = wib - 1
 
 * closed stage, driven on vf
 alter @iinj[acmag]=0
+alter @iwinj[acmag]=0
 alter @vsig[acmag]=1
 ac dec 50 1 100meg
 
@@ -93,9 +133,55 @@ if crossings eq 0
   quit 1
 end
 let crossk = firstcross/1e3
-echo "phase_margin_deg = $&pmworst"
+let pmstage = pmworst
+echo "phase_margin_stage_deg = $&pmstage"
 echo "loop_cross_khz = $&crossk"
 echo "loop_crossings = $&crossings"
+
+* the same in the whole oscillator, over the crossings above 100 kHz; below, the loop through the
+* ladder is the oscillation itself. The margin is taken into -180 to 180 degrees.
+let wtv = -ac1.wva/ac1.wvb
+let wti = -ac2.wia/ac2.wib
+let wtloop = (wtv*wti - 1)/(wtv + wti + 2)
+let wtdb = db(wtloop)
+let wtph = 180/pi*cph(wtloop)
+let k = 251
+let pmwhole = 1000
+let wcrossings = 0
+let wcross = 0
+while k < npoints
+  if (wtdb[k-1] ge 0 and wtdb[k] lt 0) or (wtdb[k-1] lt 0 and wtdb[k] ge 0)
+    let fraction = wtdb[k-1]/(wtdb[k-1] - wtdb[k])
+    let pmcross = 180 + wtph[k-1] + fraction*(wtph[k] - wtph[k-1])
+    while pmcross gt 180
+      let pmcross = pmcross - 360
+    end
+    while pmcross le -180
+      let pmcross = pmcross + 360
+    end
+    if pmcross lt pmwhole
+      let pmwhole = pmcross
+      let wcross = real(frequency[k-1]) + fraction*real(frequency[k] - frequency[k-1])
+    end
+    let wcrossings = wcrossings + 1
+  end
+  let k = k + 1
+end
+if wcrossings eq 0
+  echo "error: the op-amp's loop in the whole oscillator never crosses 0 dB above 100 kHz"
+  quit 1
+end
+let wcrossm = wcross/1e6
+let wt100k = wtdb[250]
+echo "phase_margin_ladder_deg = $&pmwhole"
+echo "ladder_cross_mhz = $&wcrossm"
+echo "ladder_crossings = $&wcrossings"
+echo "ladder_loop_db_100k = $&wt100k"
+let pmrow = pmstage
+if pmwhole lt pmrow
+  let pmrow = pmwhole
+end
+echo "phase_margin_deg = $&pmrow"
 
 * the op-amp's own differential gain, from its pins in the closed stage
 let aol = v(opout)/(v(vr) - v(inn))

@@ -22,7 +22,7 @@ Cload out 0 10p
 .include build/ctrl/hound_ctrl_cosim.spice
 
 .control
-save v(out) v(en) v(ready) i(vdd)
+save v(out) v(en) v(ready) v(vdd) i(vdd) v(xhound.drive) v(xhound.release)
 tran 1u 6m
 meas tran idd avg i(vdd) from=5m to=6m
 meas tran vsupply avg v(vdd) from=5m to=6m
@@ -31,9 +31,16 @@ echo "power_uw = $&power"
 meas tran ready_ms when v(ready)=0.9 rise=1
 let ready_ms = ready_ms*1e3
 echo "ready_ms = $&ready_ms"
-linearize v(out) v(en)
+meas tran release_s when v(xhound.release)=0.9 rise=1
+meas tran drive_held find v(xhound.drive) at=release_s
+let after = release_s + 20u
+meas tran drive_after find v(xhound.drive) at=after
+let release_step_mv = (drive_after - drive_held)*1e3
+echo "release_step_mv = $&release_step_mv"
+rusage totcputime
+linearize v(out) v(en) v(xhound.drive)
 set wr_singlescale
 set wr_vecnames
-wrdata osc.txt v(out) v(en)
+wrdata osc.txt v(out) v(en) v(xhound.drive)
 .endc
 .end

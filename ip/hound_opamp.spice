@@ -21,14 +21,19 @@ XM3b mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 as=1.16 ad=1.16 ps=8
 XM4a first mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XM4b first mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
-* output stage, 27 x I_PTAT
-* Short L keeps the gate load on first small. first then sits about 50 mV above mirror, which is
-* 0.5 mV at the input and 20 mV at out.
-XM6 out first vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=2 as=0.7 ad=0.7 ps=5.38 pd=5.38
-XM7 out ibias vss vss sky130_fd_pr__nfet_01v8 w=27 l=1 as=7.83 ad=7.83 ps=54.58 pd=54.58
+* output stage, 54 x I_PTAT
+* Above 100 kHz the ladder and Rin close a feedback path of about 0.7 around the op-amp (design review,
+* second review case 1), so the output pole must sit above the crossover near 0.7 GBW: twice the first
+* cut's current. Short L keeps the gate load on first small. first then sits about 50 mV above mirror,
+* which is 0.5 mV at the input and 20 mV at out.
+XM6 out first vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=2 as=1.39 ad=1.39 ps=10.18 pd=10.18
+XM7 out ibias vss vss sky130_fd_pr__nfet_01v8 w=54 l=1 as=15.66 ad=15.66 ps=109.16 pd=109.16
 
-* compensation, about 0.25 pF
-XCc first out sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+* compensation, about 0.5 pF with a 100 kohm nulling resistor
+* 0.5 pF sets GBW near 4 MHz. The resistor, near (1 + C_L/Cc)/gm6 for C_L about 1.3 pF on drive, moves
+* the right-half-plane zero onto the output pole.
+XRz first cz vss sky130_fd_pr__res_high_po_0p35 l=200
+XCc cz out sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 
 * clamps
 * release low pulls the output stage's gate to vdd, so the hold in hound_gain can keep out at vss
@@ -39,6 +44,7 @@ XMrun mirror run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 p
 Cwtail tail vss 10f
 Cwmirror mirror vss 5f
 Cwfirst first vss 5f
+Cwcz cz vss 2f
 * bottom plate of Cc
 Cwout out vss 10f
 .ends hound_opamp

@@ -1,0 +1,63 @@
+* HOUND reference start-up from a discharged state
+
+* supplies, the reference on its own source so that its current can be read
+Vsupply vdd 0 {vdd}
+Vsupply_ref vdd_ref 0 {vdd}
+
+* 200 kHz clock and run, each through 1 kohm with 5 ns edges
+Vclk clk_source 0 pulse(0 {vdd} 0 5n 5n 2.495u 5u)
+Rclk clk_source clk 1k
+Vrun run_source 0 pwl(0 0 10u 0 10.005u {vdd})
+Rrun run_source run 1k
+
+* blocks
+Xphases vdd 0 clk run phi1 phi2 hound_phases
+Xref vdd_ref 0 phi1 phi2 run vbn ibias hound_ref
+Cwphi1 phi1 0 20f
+Cwphi2 phi2 0 20f
+Cwvbn vbn 0 30f
+Cwibias ibias 0 60f
+
+* loads standing for the ladder's master mirror and the op-amp and follower sinks
+Xload_vbn drain_vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+Xload_ibias drain_ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w=60 l=1 as=17.4 ad=17.4 ps=120.58 pd=120.58
+Vhalf half 0 {vdd/2}
+Vmeter_vbn half drain_vbn 0
+Vmeter_ibias half drain_ibias 0
+
+.save i(Vmeter_vbn) i(Vmeter_ibias) i(Vsupply_ref) i(Vsupply) v(xref.sc) v(phi1) v(phi2)
+
+.csparam half_vdd={vdd/2}
+
+.control
+tran 20n 1010u 0 100n uic
+
+* non-overlap at vdd/2, one clock period near the end
+meas tran phi1_fall when v(phi1)=half_vdd fall=1 td=901u
+meas tran phi2_rise when v(phi2)=half_vdd rise=1 td=901u
+meas tran phi2_fall when v(phi2)=half_vdd fall=1 td=901u
+meas tran phi1_rise when v(phi1)=half_vdd rise=1 td=901u
+let nonoverlap = phi2_rise - phi1_fall
+if phi1_rise - phi2_fall < nonoverlap
+  let nonoverlap = phi1_rise - phi2_fall
+end
+let nonoverlap = 1e9 * nonoverlap
+echo "nonoverlap_ns = $&nonoverlap"
+
+* supply currents in power-down (clock running, run low) and of the phases while running
+meas tran pd_phases avg i(Vsupply) from=4u to=9u
+meas tran pd_ref avg i(Vsupply_ref) from=4u to=9u
+meas tran run_phases avg i(Vsupply) from=910u to=1010u
+let pd_phases_na = -1e9 * pd_phases
+let pd_ref_na = -1e9 * pd_ref
+let phases_supply_na = -1e9 * run_phases
+echo "pd_phases_na = $&pd_phases_na"
+echo "pd_ref_na = $&pd_ref_na"
+echo "phases_supply_na = $&phases_supply_na"
+
+* period averages are taken by the post script
+wrdata startup.dat i(Vmeter_vbn) i(Vmeter_ibias) v(xref.sc) i(Vsupply_ref)
+rusage time
+.endc
+
+.end

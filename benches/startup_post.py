@@ -1,0 +1,105 @@
+"""Start-up figures of hound_ref from the waveform that benches/startup.sp writes."""
+
+import os
+import sys
+
+import numpy as np
+
+# These follow the deck: run rises at 10 us, the clock period is 5 us and the run lasts 1 ms after run.
+RUN_TIME = 10e-6
+PERIOD = 5e-6
+FINAL_SPAN = 100e-6
+BAND = 0.02
+MIN_SPAN = 1000e-6
+COLUMNS = ("vbn sink current", "ibias sink current", "SC node voltage", "reference supply current")
+
+
+class WaveformError(Exception):
+    pass
+
+
+def read_waveform(path):
+    """Return time and one array per column of the wrdata file, or raise WaveformError."""
+    if not os.path.isfile(path):
+        raise WaveformError(f"{path} is missing")
+    if os.path.getsize(path) == 0:
+        raise WaveformError(f"{path} is empty")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise WaveformError(f"{path} is garbled: {error}") from None
+    if data.size == 0:
+        raise WaveformError(f"{path} is empty")
+    if data.shape[1] != 2 * len(COLUMNS):
+        raise WaveformError(f"{path} has {data.shape[1]} columns, expected {2 * len(COLUMNS)}")
+    if not np.all(np.isfinite(data)):
+        raise WaveformError(f"{path} holds values that are not finite")
+    time = data[:, 0]
+    for index in range(1, len(COLUMNS)):
+        if not np.array_equal(data[:, 2 * index], time):
+            raise WaveformError(f"{path} has time columns that disagree")
+    if np.any(np.diff(time) <= 0):
+        raise WaveformError(f"{path} has time that does not increase")
+    if time[0] > RUN_TIME or time[-1] < RUN_TIME + MIN_SPAN:
+        raise WaveformError(f"{path} spans {time[0]:.3g} to {time[-1]:.3g} s, too short")
+    return time, [data[:, 2 * index + 1] for index in range(len(COLUMNS))]
+
+
+def window_mean(time, values, start, stop):
+    """Time average of a piecewise-linear waveform over [start, stop]."""
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    return np.trapezoid(np.interp(points, time, values), points) / (stop - start)
+
+
+def period_means(time, values):
+    """Means over consecutive clock periods from RUN_TIME, with the start time of each period."""
+    count = int(np.floor((time[-1] - RUN_TIME) / PERIOD + 1e-9))
+    starts = RUN_TIME + PERIOD * np.arange(count)
+    means = np.array([window_mean(time, values, start, start + PERIOD) for start in starts])
+    return starts, means
+
+
+def settle_time(starts, means, final):
+    """Time from RUN_TIME until the period means enter the band around final and stay there."""
+    if final <= 0:
+        raise WaveformError(f"the settled current {final:.3g} A is not positive")
+    outside = np.flatnonzero(np.abs(means / final - 1) > BAND)
+    if outside.size == 0:
+        return 0.0
+    settled_at = starts[outside[-1]] + PERIOD
+    if settled_at > starts[-1] + PERIOD - FINAL_SPAN:
+        raise WaveformError(f"the current never settles within {100 * BAND:.0f} % before the final {FINAL_SPAN * 1e6:.0f} us")
+    return settled_at - RUN_TIME
+
+
+def settled_values(time, columns):
+    """Averages over the final span, scaled to the printed units."""
+    stop = time[-1]
+    final = [window_mean(time, values, stop - FINAL_SPAN, stop) for values in columns]
+    return {
+        "iptat_na": 1e9 * final[0],
+        "ibias_na": 1e9 * final[1],
+        "vsc_mv": 1e3 * final[2],
+        "ref_supply_na": -1e9 * final[3],
+    }
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        time, columns = read_waveform(os.path.join(folder, "startup.dat"))
+        values = settled_values(time, columns)
+        for name, value in values.items():
+            print(f"{name} = {value:.4g}")
+        starts, means = period_means(time, columns[0])
+        settle = settle_time(starts, means, 1e-9 * values["iptat_na"])
+    except WaveformError as error:
+        print(f"startup_post: {error}", file=sys.stderr)
+        return 1
+    print(f"settle_us = {1e6 * settle:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
