@@ -21,18 +21,18 @@ XM3b mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 as=1.16 ad=1.16 ps=8
 XM4a first mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XM4b first mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
-* output stage, 54 x I_PTAT
+* output stage, 94.5 x I_PTAT, about 2.3 uA at 27 C
 * Above 100 kHz the ladder and Rin close a feedback path of about 0.7 around the op-amp (design review,
-* second review case 1), so the output pole must sit above the crossover near 0.7 GBW: twice the first
-* cut's current. Short L keeps the gate load on first small. first then sits about 50 mV above mirror,
-* which is 0.5 mV at the input and 20 mV at out.
-XM6 out first vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=2 as=1.39 ad=1.39 ps=10.18 pd=10.18
-XM7 out ibias vss vss sky130_fd_pr__nfet_01v8 w=54 l=1 as=15.66 ad=15.66 ps=109.16 pd=109.16
+* second review case 1), so the output pole must sit above that loop's crossover near 2 MHz. The loop
+* bench closes both paths: 54 x gave 53 deg there, 81 x gave 64 deg at the fast corner, 94.5 x gives
+* 66 deg at the fast corner and 73 deg at the others. Short L keeps the gate load on first small.
+XM6 out first vdd vdd sky130_fd_pr__pfet_01v8 w=8.4 l=2 as=2.44 ad=2.44 ps=17.38 pd=17.38
+XM7 out ibias vss vss sky130_fd_pr__nfet_01v8 w=94.5 l=1 as=27.41 ad=27.41 ps=189.58 pd=189.58
 
-* compensation, about 0.5 pF with a 100 kohm nulling resistor
-* 0.5 pF sets GBW near 4 MHz. The resistor, near (1 + C_L/Cc)/gm6 for C_L about 1.3 pF on drive, moves
-* the right-half-plane zero onto the output pole.
-XRz first cz vss sky130_fd_pr__res_high_po_0p35 l=200
+* compensation, about 0.5 pF with a 300 kohm nulling resistor
+* 0.5 pF sets GBW near 4.4 MHz. The resistor (300 um of 0.35 um res_high_po, about 280 kohm) puts the
+* compensation zero near the output pole; 200 um left 53 deg and 400 um lifted the crossover past 3 MHz.
+XRz first cz vss sky130_fd_pr__res_high_po_0p35 l=300
 XCc cz out sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 
 * clamps
