@@ -1,8 +1,8 @@
-"""drift bench: frequency at code 8 at 0, 27 and 70 C on the corner's process and supply (box method)."""
+"""drift bench: frequency at code 8 at 0, 27 and 70 C on the corner's process and supply (box method), the three runs side by side."""
 
 import sys
 
-from hound_tran import RunError, environment, run
+from hound_tran import RunError, environment, run_many
 
 TEMPERATURES = (0, 27, 70)
 CODE = 8
@@ -11,7 +11,8 @@ CODE = 8
 def main():
     try:
         env = environment()
-        frequency = {temp: run(f"drift_{temp}c", CODE, temp, env["SIGNOFF_VDD"])[0] for temp in TEMPERATURES}
+        runs = run_many({temp: (f"drift_{temp}c", CODE, temp, env["SIGNOFF_VDD"]) for temp in TEMPERATURES})
+        frequency = {temp: runs[temp][0] for temp in TEMPERATURES}
     except RunError as error:
         print(f"drift: {error}", file=sys.stderr)
         return 1

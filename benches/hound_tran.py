@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -108,3 +109,14 @@ def run(name, code, temp, vdd, stop="3.5m", window=1e-3):
                 measure.swing(time, columns["v(out)"], start))
     except measure.MeasureError as error:
         raise RunError(f"{name}: {error}") from error
+
+
+def run_many(jobs):
+    """Run several whole-circuit runs side by side, one ngspice process (one thread) each.
+
+    jobs maps a key to the arguments of run(); returns the key mapped to run()'s result. Any failed run
+    raises its RunError after all have finished, so no run is left behind.
+    """
+    with ThreadPoolExecutor(max_workers=max(len(jobs), 1)) as pool:
+        futures = {key: pool.submit(run, *args) for key, args in jobs.items()}
+    return {key: future.result() for key, future in futures.items()}

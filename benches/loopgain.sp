@@ -1,4 +1,4 @@
-HOUND loop gain: whole oscillator loop in AC, broken at drive, at trim codes 0 and 15
+HOUND loop gain: whole oscillator loop in AC, broken at drive, at trim codes 0, 1, 14 and 15
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -30,14 +30,18 @@ Cwvr vr vss 20f
 Cwinn inn vss 10f
 
 .control
-let result = vector(2)
-let f180 = vector(2)
+* codes 0, 1, 14 and 15: the gain at both ends, and the end steps against the 1/(32 + code) law (R8)
+let codes = vector(4)
+let codes[1] = 1
+let codes[2] = 14
+let codes[3] = 15
+let result = vector(4)
+let f180 = vector(4)
 let k = 0
-while k < 2
-  if k = 1
-    alterparam code=15
-    reset
-  end
+while k < 4
+  let c = codes[k]
+  alterparam code=$&c
+  reset
   ac dec 200 2k 50k
   let g = v(dout)/v(drive)
   let ph = 180/pi*cph(g)
@@ -49,12 +53,20 @@ while k < 2
   let k = k + 1
 end
 let g0 = result[0]
-let g15 = result[1]
+let g15 = result[3]
 let f0 = f180[0]/1e3
-let f15 = f180[1]/1e3
+let f15 = f180[3]/1e3
+let s0 = 100*(f180[1]/f180[0] - 1)
+let s15 = 100*(f180[3]/f180[2] - 1)
+let l0 = 100/32
+let l15 = 100/46
 echo "gain_code0 = $&g0"
 echo "gain_code15 = $&g15"
 echo "f180_code0_khz = $&f0"
 echo "f180_code15_khz = $&f15"
+echo "step_code0_pct = $&s0"
+echo "step_code0_law_pct = $&l0"
+echo "step_code15_pct = $&s15"
+echo "step_code15_law_pct = $&l15"
 .endc
 .end

@@ -3,7 +3,7 @@
 import os
 import sys
 
-from hound_tran import RunError, environment, run
+from hound_tran import RunError, environment, run, run_many
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 from model import trim  # noqa: E402
@@ -15,11 +15,14 @@ def main():
         measured = {}
         measured[trim.MIDSCALE], _ = run("trim_code8", trim.MIDSCALE, 27, 1.8)
         ideal, codes = trim.candidates(measured[trim.MIDSCALE])
-        for code in codes:
-            if code not in measured:
-                measured[code], _ = run(f"trim_code{code}", code, 27, 1.8)
+        todo = {code: (f"trim_code{code}", code, 27, 1.8) for code in codes if code not in measured}
+        measured.update({code: result[0] for code, result in run_many(todo).items()})
         code = trim.best({code: measured[code] for code in codes})
-        final, _ = run("trim_corner", code, env["SIGNOFF_TEMP"], env["SIGNOFF_VDD"])
+        if float(env["SIGNOFF_TEMP"]) == 27 and float(env["SIGNOFF_VDD"]) == 1.8:
+            # the corner's own conditions are the trim's: the same deck was run already
+            final = measured[code]
+        else:
+            final, _ = run("trim_corner", code, env["SIGNOFF_TEMP"], env["SIGNOFF_VDD"])
     except (RunError, ValueError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1

@@ -78,11 +78,53 @@ or a run in the project. A fault whose test is not built yet says so in the last
        trim that only computes the code can land 2.9 % off where the neighbour gives 0.3 %.
      - medium
      - The trim runs the computed code and its neighbour and keeps the better.
-     - ``trim`` (``error_pct``) at every corner. The end steps at codes 0 and 15 against the 1/(32 + code) law
-       are printed by ``steps`` at tt (``step_code0_pct``, ``step_code15_pct`` and their ideal values).
+     - ``trim`` (``error_pct``) at every corner. ``loopgain`` prints the end steps at every corner from the 180
+       degree frequency at codes 0, 1, 14 and 15 beside the 1/(32 + code) law (``step_code0_pct``,
+       ``step_code0_law_pct``, ``step_code15_pct``, ``step_code15_law_pct``); at tt they are 2.08 % and 1.43 %
+       against 3.13 % and 2.17 %. These are small-signal steps; the trim's own steps are in ``trim``.
    * - R9
      - A 6 ms whole-circuit run takes 5 to 15 minutes of CPU, so the long transients alone would take about
        45 minutes of CI.
      - medium
      - Only ``osc`` runs 6 ms from a true start; ``trim`` and ``drift`` run 3.5 ms each.
      - CPU time of each bench at each corner, and of one whole ``signoff run``, in ``doc/cpu_time.rst``.
+
+Second review
+-------------
+
+A second reading of the plan and the specification found two more cases. Each was run on the shortest bench that
+shows it, one block or loop at one corner, before anything was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 28 30
+
+   * - #
+     - Case
+     - Outcome
+     - Fix
+     - Test or run
+   * - 1
+     - Above 100 kHz the ladder capacitors carry drive back to node3 with a gain near 0.7 and Rin carries vf almost
+       whole to the inverting input, so the op-amp sits in a second loop with a feedback factor near 0.7 that the
+       stage's own margin bench leaves out. It held: with the first-cut op-amp the loop bench, broken at the
+       op-amp output with both Rf and the ladder closed, gave -15.7 degrees at 1.66 MHz at tt, and ``osc`` at tt
+       oscillated at MHz instead of 10 kHz.
+     - held, fixed
+     - The output stage runs at 94.5 x I_PTAT (about 2.3 uA) and the nulling resistor is 300 um of res_high_po;
+       margin through the ladder is 72 degrees at tt, 72 at slow and 66 at fast.
+     - ``loop`` closes the whole oscillator at code 8 as a second copy broken at the op-amp output, prints
+       ``phase_margin_ladder_deg``, ``ladder_cross_mhz`` and ``ladder_crossings``, and reports
+       ``phase_margin_deg`` as the lesser of the stage's and the ladder loop's margins, so the locked row
+       ``opamp_phase_margin`` (at least 60 degrees) judges both. The project's own row ``opamp_ladder_margin``
+       judges ``phase_margin_ladder_deg`` on its own.
+   * - 2
+     - Rf, about 10 MOhm of res_high_po, has about 1 pF to substrate spread along it; as one instance with
+       capacitance at its ends the benches see neither its lead at 10 kHz nor its cost to the stage's margin.
+     - already handled
+     - Rf is 50 series units of Rin's 200 kohm resistor, each with the kit's area capacitance and the extraction
+       rules' sidewall value at every node, and Cf across Rf cancels the lag it adds at the stage's crossover.
+     - Every bench that feeds a row uses hound_gain as it is (``loop``, ``loopgain``, ``osc``, ``trim``,
+       ``drift``), so the distributed capacitance is in every figure. ``loop`` prints ``stage_phase_deg``, the
+       stage's own phase at 10 kHz (4.4 degrees of lag at tt). The estimate of the sidewall value itself is
+       checked only after extraction, which is not built yet.

@@ -14,10 +14,12 @@ XMs1 master trim1 m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 p
 XMs2 master trim2 m2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4
 XMs3 master trim3 m3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4
 
-* turn-around to the tail diode
-* long PMOS for matching; weak inversion at 22 nA
+* turn-around to the tail diode, 1 : 1.375
+* long PMOS for matching; weak inversion at 24 nA. The ratio sets mid-scale alpha: at 1 : 1 the whole
+* circuit ran at 7.32 kHz at code 8 (osc, tt), the tanh compression taking 25 % off the small-signal
+* 180 degree frequency, so the copy is 1.375 times the diode to centre 10 kHz.
 XMdp master master vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMcp tailg master vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMcp tailg master vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=4 as=1.6 ad=1.6 ps=11.58 pd=11.58
 XMdn tailg tailg vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * power-down: the PMOS diode line is held at vdd
 XMoff master run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4
