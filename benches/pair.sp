@@ -6,8 +6,9 @@ Rvref vref vmid 1Meg
 Vmid vmid 0 {vdd/2}
 Cvref vref 0 10p
 
-* tail bias as the ladder's diode makes it, at I_PTAT scaled to the corner's temperature
-Bbias vdd tailg I=22n*(temper+273.15)/300.15
+* tail bias as the ladder's diode makes it at code 8: 1.5 x I_PTAT (24.3 nA at tt, startup bench),
+* proportional to absolute temperature
+Bbias vdd tailg I=1.5*24.3n*(temper+273.15)/300.15
 XMdn tailg tailg 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * ladder load: drive held at vref by the op-amp, two closed pairs upstream

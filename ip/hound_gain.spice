@@ -14,7 +14,7 @@ XMhold out releaseb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 p
 * Rin, one 200 kohm unit
 XRin vf inn vss sky130_fd_pr__res_high_po_0p35 l=200
 
-* Rf, 50 units in series
+* Rf, 56 units in series
 * Rf is built from Rin's unit so the gain is a ratio. Splitting it also spreads its capacitance
 * to substrate along its length, which sets the stage's phase.
 XRf1 inn f1 vss sky130_fd_pr__res_high_po_0p35 l=200
@@ -66,12 +66,18 @@ XRf46 f45 f46 vss sky130_fd_pr__res_high_po_0p35 l=200
 XRf47 f46 f47 vss sky130_fd_pr__res_high_po_0p35 l=200
 XRf48 f47 f48 vss sky130_fd_pr__res_high_po_0p35 l=200
 XRf49 f48 f49 vss sky130_fd_pr__res_high_po_0p35 l=200
-XRf50 f49 out vss sky130_fd_pr__res_high_po_0p35 l=200
+XRf50 f49 f50 vss sky130_fd_pr__res_high_po_0p35 l=200
+XRf51 f50 f51 vss sky130_fd_pr__res_high_po_0p35 l=200
+XRf52 f51 f52 vss sky130_fd_pr__res_high_po_0p35 l=200
+XRf53 f52 f53 vss sky130_fd_pr__res_high_po_0p35 l=200
+XRf54 f53 f54 vss sky130_fd_pr__res_high_po_0p35 l=200
+XRf55 f54 f55 vss sky130_fd_pr__res_high_po_0p35 l=200
+XRf56 f55 out vss sky130_fd_pr__res_high_po_0p35 l=200
 
 * lead across Rf
 * Rf's own capacitance delays its current by about R*C/6, which left under 10 deg of phase
 * margin at the loop's crossover. Cf cancels most of it and scales with Rf. Bottom plate on out.
-XCf inn out sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2
+XCf inn out sky130_fd_pr__cap_mim_m3_1 w=9.74 l=9.74
 
 * poly sidewall to substrate
 * The kit's model of res_high_po has the area term only. The edges add 55 aF/um each (the
@@ -128,6 +134,12 @@ Csf46 f46 vss {22f*sw_fox_poly_cap}
 Csf47 f47 vss {22f*sw_fox_poly_cap}
 Csf48 f48 vss {22f*sw_fox_poly_cap}
 Csf49 f49 vss {22f*sw_fox_poly_cap}
+Csf50 f50 vss {22f*sw_fox_poly_cap}
+Csf51 f51 vss {22f*sw_fox_poly_cap}
+Csf52 f52 vss {22f*sw_fox_poly_cap}
+Csf53 f53 vss {22f*sw_fox_poly_cap}
+Csf54 f54 vss {22f*sw_fox_poly_cap}
+Csf55 f55 vss {22f*sw_fox_poly_cap}
 Csout out vss {11f*sw_fox_poly_cap}
 
 * wire loads

@@ -47,10 +47,14 @@ Xpole6 pgate vdd sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ 6 of 7
 Xpole7 pgate vdd sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ 7 of 7
 
 * output diodes
-Xvbn1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ 1 of 4, W=40 L=4 in all
-Xvbn2 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ 2 of 4
-Xvbn3 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ 3 of 4
-Xvbn4 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ 4 of 4
+Xvbn1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 1 of 8, the ladder master's own unit device
+Xvbn2 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 2 of 8
+Xvbn3 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 3 of 8
+Xvbn4 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 4 of 8
+Xvbn5 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 5 of 8
+Xvbn6 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 6 of 8
+Xvbn7 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 7 of 8
+Xvbn8 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 8 of 8
 Xibias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ W=1 um per I_PTAT at L=1
 
 * switched capacitor, Cs = 1.37 pF, R = 1/(Cs fclk) = 3.6 Mohm

@@ -2,8 +2,8 @@
 
 from pathlib import Path
 
-RF_UNITS = 50
-CF_SIDE = 9.2
+RF_UNITS = 56
+CF_SIDE = 9.74
 
 HEAD = f"""* hound_gain: input and feedback resistors of the inverting stage, and the start hold
 * Typed out by scripts/gen_hound_gain.py; edit the script, not this file.
