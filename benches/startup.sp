@@ -19,8 +19,51 @@ Cwvbn vbn 0 30f
 Cwibias ibias 0 60f
 
 * loads standing for the ladder's master mirror and the op-amp and follower sinks
-Xload_vbn drain_vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
-Xload_ibias drain_ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w=60 l=1 as=17.4 ad=17.4 ps=120.58 pd=120.58
+* vbn: the master's 40 units at code 8; the metered 8 are the diode's own copy, so they carry I_PTAT
+Xload_vbn1 drain_vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+Xload_vbn2 drain_vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+Xload_vbn3 drain_vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+Xload_vbn4 drain_vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+Xload_vbn5 drain_vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+Xload_vbn6 drain_vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+Xload_vbn7 drain_vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+Xload_vbn8 drain_vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+Xrest_vbn1 half vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+Xrest_vbn2 half vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+Xrest_vbn3 half vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+Xrest_vbn4 half vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+Xrest_vbn5 half vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+Xrest_vbn6 half vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+Xrest_vbn7 half vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+Xrest_vbn8 half vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+Xrest_vbn9 half vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+Xrest_vbn10 half vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+Xrest_vbn11 half vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+Xrest_vbn12 half vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+Xrest_vbn13 half vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+Xrest_vbn14 half vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+Xrest_vbn15 half vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+Xrest_vbn16 half vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+Xrest_vbn17 half vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+Xrest_vbn18 half vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+Xrest_vbn19 half vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+Xrest_vbn20 half vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+Xrest_vbn21 half vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+Xrest_vbn22 half vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+Xrest_vbn23 half vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+Xrest_vbn24 half vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+Xrest_vbn25 half vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+Xrest_vbn26 half vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+Xrest_vbn27 half vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+Xrest_vbn28 half vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+Xrest_vbn29 half vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+Xrest_vbn30 half vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+Xrest_vbn31 half vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+Xrest_vbn32 half vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* ibias: the metered device is the diode's own copy, so it carries the line's 4 x I_PTAT; the rest
+* stands for the op-amp and follower sinks
+Xload_ibias drain_ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+Xrest_ibias half ibias 0 0 sky130_fd_pr__nfet_01v8 w=56 l=1 as=16.24 ad=16.24 ps=112.58 pd=112.58
 Vhalf half 0 {vdd/2}
 Vmeter_vbn half drain_vbn 0
 Vmeter_ibias half drain_ibias 0
