@@ -20,7 +20,8 @@ or a run in the project. A fault whose test is not built yet says so in the last
        the ladder's critical gain to 37 to 40 against a stage gain of 33. The loop gain is then 0.82 to 0.93 and
        nothing oscillates, at any corner.
      - high
-     - GBW near 8 MHz, stage gain near 40 (Rf/Rin), sized at code 15 with the follower and node loads included.
+     - Stage gain 57 (Rf is 56 units of Rin) and GBW 4.4 MHz, sized on the whole loop at code 15 with the follower,
+       node and resistor loads included.
      - ``loop`` prints the stage's closed-loop gain and lag at 10 kHz (``stage_gain``, ``stage_phase_deg``).
        ``loopgain`` opens the whole loop at drive and prints the gain at its 180 degree point at codes 0 and 15
        (``gain_code0``, ``gain_code15``, rows ``loop_gain_code0`` and ``loop_gain_code15``, at least 1.10).
@@ -122,9 +123,9 @@ shows it, one block or loop at one corner, before anything was changed.
      - Rf, about 10 MOhm of res_high_po, has about 1 pF to substrate spread along it; as one instance with
        capacitance at its ends the benches see neither its lead at 10 kHz nor its cost to the stage's margin.
      - already handled
-     - Rf is 50 series units of Rin's 200 kohm resistor, each with the kit's area capacitance and the extraction
+     - Rf is 56 series units of Rin's 200 kohm resistor, each with the kit's area capacitance and the extraction
        rules' sidewall value at every node, and Cf across Rf cancels the lag it adds at the stage's crossover.
      - Every bench that feeds a row uses hound_gain as it is (``loop``, ``loopgain``, ``osc``, ``trim``,
        ``drift``), so the distributed capacitance is in every figure. ``loop`` prints ``stage_phase_deg``, the
-       stage's own phase at 10 kHz (4.4 degrees of lag at tt). The estimate of the sidewall value itself is
+       stage's own phase at 10 kHz (4.6 degrees of lag at tt). The estimate of the sidewall value itself is
        checked only after extraction, which is not built yet.

@@ -8,8 +8,8 @@ Loop gain near 1.0 at a stage gain of 40
   Seen: ``loopgain`` at tt gave a small-signal gain near 1.0 at the 180 degree point with Rf/Rin = 40, too little
   for the whole loop to start reliably against the 1.10 row of design review R1.
   Cause: the follower, node and ladder loads take more of the loop gain than the plan's critical gain allowed for.
-  Fix: Rf is 50 units of Rin's 200 kohm resistor, a stage gain of 50; ``loopgain`` now gives 1.22 at code 0 and
-  1.17 at code 15 at tt.
+  Fix: Rf became 50 units of Rin's 200 kohm resistor, a stage gain of 50. It is now 56 units (see the loop gain
+  at fast below).
 
 Rf's own capacitance ate the stage's phase margin
   Seen: ``loop`` at tt gave under 10 degrees of phase margin in the inverting stage once Rf was split into 50 units
@@ -50,3 +50,27 @@ Active power measured from an unsaved node
   Seen: the power line of ``osc`` could not be measured on its first run.
   Cause: the deck saved i(vdd) but not v(vdd), so the supply average read an absent vector.
   Fix: v(vdd) is saved with the other vectors.
+
+The whole circuit ran at 7.3 kHz at code 8
+  Seen: ``osc`` at tt, once the op-amp was stable, gave 7322 Hz at code 8 with a swing of 723 mVpp, while the
+  small-signal 180 degree frequency of ``loopgain`` was near 9.9 kHz at code 8.
+  Cause: the first pair's tanh compression at this amplitude takes about 25 % off the small-signal frequency, more
+  than the 16 % that the plan allowed for.
+  Fix: the tails now carry 1.5 x I_PTAT at code 8 instead of about 1.1 x; ``osc`` at tt gives 9668 Hz.
+
+A width ratio is not a current ratio in this kit
+  Seen: a 5.5/4 PMOS turn-around in the ladder gave 1.17 times the current, not 1.375, and the end trim steps in
+  ``loopgain`` were two thirds of the 1/(32 + code) law.
+  Cause: the kit's threshold voltage moves with W, so in weak inversion devices of different widths do not share
+  current in the ratio of their widths. The trim groups were single devices of W = 1, 2, 4, 8 and 32, and the vbn
+  diode was built from W = 10 units. A ratio set by a threshold difference also drifts as 1/T.
+  Fix: every ratio in the ladder's bias is a count of identical units: the vbn diode is 8 units of W/L = 1/4, the
+  master has 32 + 1 + 2 + 4 + 8 of the same unit, and the turn-around is 10 : 3 units of a 2/4 PMOS. The end steps
+  are now 2.7 % and 1.8 % against the law's 3.1 % and 2.2 % at tt; the rest is the stage's lag, which grows with
+  frequency.
+
+Loop gain at fast fell to 1.07 at code 15
+  Seen: ``loopgain`` at fast gave 1.07 at code 15 after the tails were raised, under the 1.10 row.
+  Cause: at the higher frequency the stage's own lag is larger, so the ladder needs more gain.
+  Fix: Rf is 56 units (stage gain 57) with Cf scaled to 9.74 um square; ``loopgain`` gives 1.11 at code 15 at fast
+  and 1.22 at tt.
