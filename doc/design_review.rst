@@ -3,8 +3,9 @@ Design review
 
 The plan was read before any design work by reviewers who had no part in it, working by hand from the
 requirements and the plan. They found the nine faults below. Each fix is in the circuit, and each fault has a bench
-or a run in the project. A fault whose test is not built yet says so in the last column and stands in
-``signoff/pending``.
+or a run in the project. Figures are from ``signoff sim`` on the schematics with ``--samples 0`` at the commits that
+``README.md`` names. Two parts of the tests are not built yet: the Python model's time integration from the release
+step (R2, pending ``model_agreement``) and the CPU time of a whole ``signoff run`` is taken from CI (R9).
 
 .. list-table::
    :header-rows: 1
@@ -24,24 +25,25 @@ or a run in the project. A fault whose test is not built yet says so in the last
        node and resistor loads included.
      - ``loop`` prints the stage's closed-loop gain and lag at 10 kHz (``stage_gain``, ``stage_phase_deg``).
        ``loopgain`` opens the whole loop at drive and prints the gain at its 180 degree point at codes 0 and 15
-       (``gain_code0``, ``gain_code15``, rows ``loop_gain_code0`` and ``loop_gain_code15``, at least 1.10).
-       ``function_tt`` on ``osc``.
+       (``gain_code0``, ``gain_code15``, rows ``loop_gain_code0`` and ``loop_gain_code15``, at least 1.10): 1.30
+       and 1.22 at tt, 1.21 and 1.11 at fast. ``function_tt`` on ``osc``: 9668 Hz at tt.
    * - R2
      - The envelope grows by e only every 550 to 700 us, so a 10 mV release step reaches 90 % of the final amplitude
        2.2 to 2.6 ms after release, and offsets of random sign set that step.
      - high
      - Until release, hound_gain holds drive at vss with the op-amp's output stage off, so the start step is the
        whole distance from vss to the stage's operating point, with a fixed sign.
-     - ``osc`` prints ``wakeup_ms`` at every corner. The release step (``release_step_mv``) is printed by
-       ``osc`` and is not yet run over the eight mismatch samples of ``function_mismatch``; the model's time
-       integration from the same step is not built yet (pending ``model_agreement``).
+     - ``osc`` prints ``wakeup_ms`` (0.89 ms at tt, 0.96 ms at fast) and the release step ``release_step_mv``
+       (696 mV at tt, 587 mV at slow, 826 mV at fast) at every corner and in each of the eight mismatch samples of
+       ``function_mismatch``. The model's time integration from the same step is not built yet (pending
+       ``model_agreement``).
    * - R3
      - With the wide device of the dVGS pair on vss, the SC node settles at U_T ln K, so I_PTAT is 0.71 of plan and
        the frequency goes as 1/n of the ladder pairs.
      - high
      - The wide device and the three ladder pairs have their bodies on their own sources (isolated p-wells).
-     - ``startup`` prints ``iptat_na`` and ``vsc_mv`` at every corner. ``drift`` at tt. ``trim`` at slow and
-       fast.
+     - ``startup`` prints ``iptat_na`` (23.7 nA at tt, 23.8 nA at slow, 24.4 nA at fast) and ``vsc_mv`` (81, 74
+       and 92 mV) at every corner. ``drift`` at tt (440 ppm/C). ``trim`` at slow and fast.
    * - R4
      - At fast, 70 C with en low, the output follower's source is pulled to vss while its gate sits above, so the
        native device conducts microamps; the main follower has the same path through Rin and Rf.
@@ -49,7 +51,7 @@ or a run in the project. A fault whose test is not built yet says so in the last
      - A pfet_01v8 header in series with the drain of every native device, off in power-down. The output's pull-down
        sits behind the header. The reference's start-up branch is disabled by run.
      - ``powerdown`` at fast prints each native group's drain current (``native_follow_na``,
-       ``native_replica_na``, ``native_outbuf_na``) beside ``idd_na``.
+       ``native_replica_na``, ``native_outbuf_na``, each under 0.01 nA) beside ``idd_na`` (2.98 nA).
    * - R5
      - With the clock running in power-down, the controller's leakage and clock power take 70 to 110 nA of the
        100 nA limit.
@@ -57,7 +59,7 @@ or a run in the project. A fault whose test is not built yet says so in the last
      - clk is gated by en in one NAND2 at the pin, so nothing is clocked in power-down, and en low clears every
        flip-flop.
      - ``powerdown`` runs the controller's gate netlist at transistor level and prints its own supply current
-       (``ctrl_idd_na``) from a second copy on its own supply source.
+       (``ctrl_idd_na``, 2.44 nA at fast) from a second copy on its own supply source.
    * - R6
      - Only the synchroniser had an asynchronous clear, so the counter could power up past its terminal count, assert
        release and ready early, and keep ready high through power-down; in Icarus the counter stayed unknown.
@@ -73,7 +75,8 @@ or a run in the project. A fault whose test is not built yet says so in the last
      - medium
      - ``gbw_mhz`` comes from the op-amp's own differential gain in the same AC run, and start-up settling is judged
        on the current averaged over each clock period.
-     - ``loop`` (``gbw_mhz``, ``phase_margin_deg``). ``startup`` (``settle_us`` on the per-period average).
+     - ``loop`` (``gbw_mhz``, 4.42 MHz at tt, and ``phase_margin_deg``). ``startup`` (``settle_us`` on the
+       per-period average, 140 us at tt and 150 us at slow).
    * - R8
      - The trim step is 1/(32 + code), 1.56 % at code 0 and steeper where the amplifier's lag grows with alpha, and a
        trim that only computes the code can land 2.9 % off where the neighbour gives 0.3 %.
@@ -81,13 +84,15 @@ or a run in the project. A fault whose test is not built yet says so in the last
      - The trim runs the computed code and its neighbour and keeps the better.
      - ``trim`` (``error_pct``) at every corner. ``loopgain`` prints the end steps at every corner from the 180
        degree frequency at codes 0, 1, 14 and 15 beside the 1/(32 + code) law (``step_code0_pct``,
-       ``step_code0_law_pct``, ``step_code15_pct``, ``step_code15_law_pct``); at tt they are 2.08 % and 1.43 %
-       against 3.13 % and 2.17 %. These are small-signal steps; the trim's own steps are in ``trim``.
+       ``step_code0_law_pct``, ``step_code15_pct``, ``step_code15_law_pct``). At tt they are 2.70 % and 1.76 %
+       against 3.13 % and 2.17 %, shallower than the law because the stage's lag grows with frequency. These are
+       small-signal steps. ``trim`` gives 0.83 % at tt, 5.05 % at slow and 2.79 % at fast.
    * - R9
      - A 6 ms whole-circuit run takes 5 to 15 minutes of CPU, so the long transients alone would take about
        45 minutes of CI.
      - medium
-     - Only ``osc`` runs 6 ms from a true start; ``trim`` and ``drift`` run 3.5 ms each.
+     - Only ``osc`` runs 6 ms from a true start. ``trim`` and ``drift`` run 3.5 ms each from enable, and run their
+       simulations side by side, one ngspice thread each.
      - CPU time of each bench at each corner, and of one whole ``signoff run``, in ``doc/cpu_time.rst``.
 
 Second review
