@@ -34,7 +34,7 @@ thread.
    * - drift
      - 1567
      - 1297
-     - DRIFT_FAST
+     - 1460
      - 550
      - 3 (3.5 ms each, side by side)
      - 40

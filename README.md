@@ -48,7 +48,7 @@ Corners are tt 1.8 V 27 C, slow (ss) 1.62 V 0 C and fast (ff) 1.98 V 70 C.
 |---|---|---|---|---|---|
 | Frequency at code 8 | 8.5 to 12.5 kHz | 9.67 kHz | 8.65 kHz | 10.87 kHz | osc |
 | Frequency error after one-point trim | at most 6 % | 0.83 % (code 9) | 5.05 % (code 12) | 2.79 % (code 6) | trim |
-| Drift at code 8, 0 to 70 C | at most 800 ppm/C at tt | 440 ppm/C | 713 ppm/C | DRIFT_FAST | drift |
+| Drift at code 8, 0 to 70 C | at most 800 ppm/C at tt | 440 ppm/C | 713 ppm/C | 248 ppm/C | drift |
 | Wake-up from enable | at most 3 ms | 0.89 ms | 0.67 ms | 0.96 ms | osc |
 | Swing into 10 pF | at least 200 mVpp | 866 mVpp | 879 mVpp | 838 mVpp | osc |
 | Active power | at most 20 uW at tt | 17.9 uW | 16.3 uW | 20.2 uW | osc |
