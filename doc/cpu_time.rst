@@ -85,4 +85,6 @@ The ``minutes`` of each bench is its time-out for one run. It is set near twice 
 a whole ``signoff run`` shares the cores between benches and mismatch samples.
 
 One whole ``signoff run signoff/hound.toml`` runs ``osc`` at three corners and eight mismatch samples, ``trim`` at
-three corners and ``drift`` at tt, about 270 minutes of CPU in all. WHOLE_RUN
+three corners and ``drift`` at tt. In CI (``.ci/run`` on a clean clone of commit 70a9e13, 8 cores, with the unit
+tests and the controller's builds) it took 2412 s of wall time and 15745 s (262 minutes) of CPU; the spec check alone
+took 2399 s. The planted faults reuse the spec check's clean figures and rerun only their own rows, 3 s in all.

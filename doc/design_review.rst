@@ -4,8 +4,9 @@ Design review
 The plan was read before any design work by reviewers who had no part in it, working by hand from the
 requirements and the plan. They found the nine faults below. Each fix is in the circuit, and each fault has a bench
 or a run in the project. Figures are from ``signoff sim`` on the schematics with ``--samples 0`` at the commits that
-``README.md`` names. Two parts of the tests are not built yet: the Python model's time integration from the release
-step (R2, pending ``model_agreement``) and the CPU time of a whole ``signoff run`` is taken from CI (R9).
+``README.md`` names. Two parts are not covered yet: the Python model's time integration from the release step (R2,
+pending ``model_agreement``), and a limit on the release step over mismatch, which ``osc`` prints in every sample but
+no row judges (R2).
 
 .. list-table::
    :header-rows: 1
@@ -35,7 +36,7 @@ step (R2, pending ``model_agreement``) and the CPU time of a whole ``signoff run
        whole distance from vss to the stage's operating point, with a fixed sign.
      - ``osc`` prints ``wakeup_ms`` (0.89 ms at tt, 0.96 ms at fast) and the release step ``release_step_mv``
        (696 mV at tt, 587 mV at slow, 826 mV at fast) at every corner and in each of the eight mismatch samples of
-       ``function_mismatch``. The model's time integration from the same step is not built yet (pending
+       ``function_mismatch`` (600 to 806 mV in the CI run on commit 70a9e13). The model's time integration from the same step is not built yet (pending
        ``model_agreement``).
    * - R3
      - With the wide device of the dVGS pair on vss, the SC node settles at U_T ln K, so I_PTAT is 0.71 of plan and
@@ -93,7 +94,8 @@ step (R2, pending ``model_agreement``) and the CPU time of a whole ``signoff run
      - medium
      - Only ``osc`` runs 6 ms from a true start. ``trim`` and ``drift`` run 3.5 ms each from enable, and run their
        simulations side by side, one ngspice thread each.
-     - CPU time of each bench at each corner, and of one whole ``signoff run``, in ``doc/cpu_time.rst``.
+     - CPU time of each bench at each corner, including ``osc`` at slow (837 s), and of one whole ``signoff run`` in
+       CI (2412 s wall, 262 minutes of CPU on 8 cores), in ``doc/cpu_time.rst``.
 
 Second review
 -------------

@@ -42,11 +42,18 @@ RTL under Icarus through d_cosim, and the power-down bench runs its Yosys netlis
 All figures are from the schematics with estimated wire loads (no block is drawn yet), nominal devices
 (`--samples 0`), from `signoff sim signoff/hound.toml BENCH --corner CORNER --samples 0` at commit 258253f for
 `osc`, `trim`, `drift`, `loop`, `loopgain` and `pair`, and at commit 935f8cb for `startup` and `powerdown`.
-Corners are tt 1.8 V 27 C, slow (ss) 1.62 V 0 C and fast (ff) 1.98 V 70 C.
+Corners are tt 1.8 V 27 C, slow (ss) 1.62 V 0 C and fast (ff) 1.98 V 70 C. The mismatch rows come from the whole
+`signoff run` in CI on commit 70a9e13 (eight fixed-seed samples at tt), whose other figures equal those below.
+
+![Output at tt, code 8](doc/osc_tt.png)
+
+The plot is made by `python3 scripts/plot_osc.py` from the waveform of the `osc` run at tt (it needs matplotlib).
 
 | Figure | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
 | Frequency at code 8 | 8.5 to 12.5 kHz | 9.67 kHz | 8.65 kHz | 10.87 kHz | osc |
+| Frequency at code 8, eight mismatch samples | 8.5 to 12.5 kHz | 8.78 to 10.92 kHz | | | osc (CI run) |
+| Swing, eight mismatch samples | at least 200 mVpp | 825 to 926 mVpp | | | osc (CI run) |
 | Frequency error after one-point trim | at most 6 % | 0.83 % (code 9) | 5.05 % (code 12) | 2.79 % (code 6) | trim |
 | Drift at code 8, 0 to 70 C | at most 800 ppm/C at tt | 440 ppm/C | 713 ppm/C | 248 ppm/C | drift |
 | Wake-up from enable | at most 3 ms | 0.89 ms | 0.67 ms | 0.96 ms | osc |
