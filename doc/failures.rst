@@ -16,7 +16,8 @@ Rf's own capacitance ate the stage's phase margin
   with their substrate capacitance.
   Cause: Rf's distributed capacitance to substrate delays its current by about R*C/6, a lag inside the feedback
   path at the loop's crossover.
-  Fix: a lead capacitor Cf across Rf (9.2 um square MIM), scaled with Rf; the stage alone now has 86 degrees.
+  Fix: a lead capacitor Cf across Rf (a 9.74 um MIM square for 56 units), scaled with Rf; the stage alone now has
+  88 degrees at tt.
 
 Op-amp offset too large for the release step
   Seen: the first op-amp input pair gave an offset spread comparable to the start step it must not disturb.
