@@ -99,6 +99,8 @@ echo "pd_ref_na = $&pd_ref_na"
 echo "phases_supply_na = $&phases_supply_na"
 
 * period averages are taken by the post script
+set wr_singlescale
+set wr_vecnames
 wrdata startup.dat i(Vmeter_vbn) i(Vmeter_ibias) v(xref.sc) i(Vsupply_ref)
 rusage time
 .endc

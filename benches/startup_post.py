@@ -2,8 +2,13 @@
 
 import os
 import sys
+from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model import measure  # noqa: E402
 
 # These follow the deck: run rises at 10 us, the clock period is 5 us and the run lasts 1 ms after run.
 RUN_TIME = 10e-6
@@ -11,7 +16,8 @@ PERIOD = 5e-6
 FINAL_SPAN = 100e-6
 BAND = 0.02
 MIN_SPAN = 1000e-6
-COLUMNS = ("vbn sink current", "ibias sink current", "SC node voltage", "reference supply current")
+# vbn sink current, ibias sink current, SC node voltage, reference supply current
+COLUMNS = ("i(Vmeter_vbn)", "i(Vmeter_ibias)", "v(xref.sc)", "i(Vsupply_ref)")
 
 
 class WaveformError(Exception):
@@ -20,29 +26,13 @@ class WaveformError(Exception):
 
 def read_waveform(path):
     """Return time and one array per column of the wrdata file, or raise WaveformError."""
-    if not os.path.isfile(path):
-        raise WaveformError(f"{path} is missing")
-    if os.path.getsize(path) == 0:
-        raise WaveformError(f"{path} is empty")
     try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise WaveformError(f"{path} is garbled: {error}") from None
-    if data.size == 0:
-        raise WaveformError(f"{path} is empty")
-    if data.shape[1] != 2 * len(COLUMNS):
-        raise WaveformError(f"{path} has {data.shape[1]} columns, expected {2 * len(COLUMNS)}")
-    if not np.all(np.isfinite(data)):
-        raise WaveformError(f"{path} holds values that are not finite")
-    time = data[:, 0]
-    for index in range(1, len(COLUMNS)):
-        if not np.array_equal(data[:, 2 * index], time):
-            raise WaveformError(f"{path} has time columns that disagree")
-    if np.any(np.diff(time) <= 0):
-        raise WaveformError(f"{path} has time that does not increase")
+        time, columns = measure.read_wrdata(path, COLUMNS)
+    except measure.MeasureError as error:
+        raise WaveformError(str(error)) from None
     if time[0] > RUN_TIME or time[-1] < RUN_TIME + MIN_SPAN:
         raise WaveformError(f"{path} spans {time[0]:.3g} to {time[-1]:.3g} s, too short")
-    return time, [data[:, 2 * index + 1] for index in range(len(COLUMNS))]
+    return time, [columns[name] for name in COLUMNS]
 
 
 def window_mean(time, values, start, stop):
