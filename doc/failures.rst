@@ -75,3 +75,9 @@ Loop gain at fast fell to 1.07 at code 15
   Cause: at the higher frequency the stage's own lag is larger, so the ladder needs more gain.
   Fix: Rf is 56 units (stage gain 57) with Cf scaled to 9.74 um square; ``loopgain`` gives 1.11 at code 15 at fast
   and 1.22 at tt.
+
+Start-up bench read 168 nA for I_PTAT
+  Seen: ``startup`` at tt printed ``iptat_na = 168`` once the vbn diode became 8 units of W/L = 1/4.
+  Cause: the bench's vbn load was still one W = 40 device, sized against the old 4 x W = 10 diode, so it copied
+  the diode at a different ratio and width.
+  Fix: the load is the master's 40 units, of which the metered 8 are the diode's own copy; the bench reads 23.7 nA.
