@@ -1,7 +1,7 @@
 * hound_ladder: CR phase-shift ladder on subthreshold differential-pair resistors, with the trimmed bias mirror
+* Typed out by scripts/gen_hound_ladder.py; edit the script, not this file.
 
 .subckt hound_ladder vdd vss drive node3 vref vbn run trim0 trim1 trim2 trim3
-
 * master mirror from vbn: 32 + code units, each the same W=1 L=4 device as the 8 units of hound_ref's vbn
 * diode, so the master carries (32 + code)/8 x I_PTAT. Every ratio in the trim is a count of identical
 * units: the kit's threshold moves with W (a 5.5/4 PMOS pair gave 1.17, not 1.375), and a ratio set by
@@ -59,16 +59,13 @@ XMb3_6 m3 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd
 XMb3_7 m3 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMb3_8 m3 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * trim switches, in the drains so that every unit keeps its source on vss
-XMs0 master trim0 m0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4
-XMs1 master trim1 m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4
-XMs2 master trim2 m2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4
-XMs3 master trim3 m3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4
+XMs0 master trim0 m0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XMs1 master trim1 m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XMs2 master trim2 m2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XMs3 master trim3 m3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * turn-around to the tail diode, 10 : 3 identical PMOS units, W=2 L=4
-* The master's 5 x I_PTAT at code 8 becomes 1.5 x I_PTAT in the tail diode. Mid-scale alpha: with the
-* tails at 1.1 x I_PTAT the whole circuit ran at 7.32 kHz at code 8 (osc, tt), the tanh compression
-* taking about 25 % off the small-signal 180 degree frequency; 1.5 x centres 10 kHz. Long L for matching,
-* weak inversion at 12 nA a unit.
+* The master's 5 x I_PTAT at code 8 becomes 1.5 x I_PTAT in the tail diode.
 XMdp1 master master vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMdp2 master master vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMdp3 master master vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
@@ -84,16 +81,46 @@ XMcp2 tailg master vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.
 XMcp3 tailg master vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMdn tailg tailg vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * power-down: the PMOS diode line is held at vdd
-XMoff master run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4
+XMoff master run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * ladder: drive -C- n1 -C- n2 -C- node3, a pair to vref on each node
 * 2 pF each. Bottom plates (c1) face the driving side, so node3 carries none.
 XC1 n1 drive sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 XC2 n2 n1 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 XC3 node3 n2 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-X1 vdd vss vref n1 n1 tailg hound_pair
-X2 vdd vss vref n2 n2 tailg hound_pair
-X3 vdd vss vref node3 node3 tailg hound_pair
+
+* pair on n1, two fingers a side, 7.5/4 at 0.75 x I_PTAT
+XP1a1 da1 vref tail1 tail1 sky130_fd_pr__nfet_01v8 w=3.75 l=4 as=1.0875 ad=1.0875 ps=8.08 pd=8.08
+XP1a2 da1 vref tail1 tail1 sky130_fd_pr__nfet_01v8 w=3.75 l=4 as=1.0875 ad=1.0875 ps=8.08 pd=8.08
+XP1b1 n1 n1 tail1 tail1 sky130_fd_pr__nfet_01v8 w=3.75 l=4 as=1.0875 ad=1.0875 ps=8.08 pd=8.08
+XP1b2 n1 n1 tail1 tail1 sky130_fd_pr__nfet_01v8 w=3.75 l=4 as=1.0875 ad=1.0875 ps=8.08 pd=8.08
+XP1la1 da1 da1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XP1la2 da1 da1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XP1lb1 n1 da1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XP1lb2 n1 da1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XP1t tail1 tailg vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+
+* pair on n2, two fingers a side, 7.5/4 at 0.75 x I_PTAT
+XP2a1 da2 vref tail2 tail2 sky130_fd_pr__nfet_01v8 w=3.75 l=4 as=1.0875 ad=1.0875 ps=8.08 pd=8.08
+XP2a2 da2 vref tail2 tail2 sky130_fd_pr__nfet_01v8 w=3.75 l=4 as=1.0875 ad=1.0875 ps=8.08 pd=8.08
+XP2b1 n2 n2 tail2 tail2 sky130_fd_pr__nfet_01v8 w=3.75 l=4 as=1.0875 ad=1.0875 ps=8.08 pd=8.08
+XP2b2 n2 n2 tail2 tail2 sky130_fd_pr__nfet_01v8 w=3.75 l=4 as=1.0875 ad=1.0875 ps=8.08 pd=8.08
+XP2la1 da2 da2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XP2la2 da2 da2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XP2lb1 n2 da2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XP2lb2 n2 da2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XP2t tail2 tailg vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+
+* pair on node3, two fingers a side, 7.5/4 at 0.75 x I_PTAT
+XP3a1 da3 vref tail3 tail3 sky130_fd_pr__nfet_01v8 w=3.75 l=4 as=1.0875 ad=1.0875 ps=8.08 pd=8.08
+XP3a2 da3 vref tail3 tail3 sky130_fd_pr__nfet_01v8 w=3.75 l=4 as=1.0875 ad=1.0875 ps=8.08 pd=8.08
+XP3b1 node3 node3 tail3 tail3 sky130_fd_pr__nfet_01v8 w=3.75 l=4 as=1.0875 ad=1.0875 ps=8.08 pd=8.08
+XP3b2 node3 node3 tail3 tail3 sky130_fd_pr__nfet_01v8 w=3.75 l=4 as=1.0875 ad=1.0875 ps=8.08 pd=8.08
+XP3la1 da3 da3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XP3la2 da3 da3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XP3lb1 node3 da3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XP3lb2 node3 da3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XP3t tail3 tailg vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * wire and bottom-plate loads
 Cw1 n1 vss 60f
