@@ -121,12 +121,4 @@ XP3la2 da3 da3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 p
 XP3lb1 node3 da3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XP3lb2 node3 da3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XP3t tail3 tailg vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-
-* wire and bottom-plate loads
-Cw1 n1 vss 60f
-Cw2 n2 vss 60f
-Cw3 node3 vss 20f
-Cwd drive vss 60f
-Cwm master vss 20f
-Cwt tailg vss 20f
 .ends hound_ladder

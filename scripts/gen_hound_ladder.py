@@ -99,15 +99,7 @@ def chain_lines():
     return lines
 
 
-LADDER_TAIL = """
-* wire and bottom-plate loads
-Cw1 n1 vss 60f
-Cw2 n2 vss 60f
-Cw3 node3 vss 20f
-Cwd drive vss 60f
-Cwm master vss 20f
-Cwt tailg vss 20f
-.ends hound_ladder
+LADDER_TAIL = """.ends hound_ladder
 """
 
 
