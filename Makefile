@@ -4,14 +4,14 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build sim test unit logic signoff clean
+.PHONY: all build sim test unit logic signoff clean layout plot-layout
 all: build
 
-build: ctrl
+build: ctrl layout
 
-# Whole circuit at the typical corner: frequency, swing, wake-up and power
+# Whole circuit at the typical corner on nominal devices: frequency, swing, wake-up, THD and power
 sim: build
-	$(SIGNOFF) sim signoff/hound.toml osc --corner tt
+	$(SIGNOFF) sim signoff/hound.toml osc --corner tt --samples 0
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -70,3 +70,24 @@ $(CTRL_DIR)/ctrl_smoke_gates.sp: benches/ctrl_smoke.sp | $(CTRL_DIR)
 
 ctrl-logic:
 	python3 scripts/logic_bench.py
+
+# Ladder layout, drawn by a Magic script; signoff extracts it
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_DIR := build/layout
+
+layout: $(LAYOUT_DIR)/hound_ladder.mag
+
+$(LAYOUT_DIR)/hound_ladder.mag $(LAYOUT_DIR)/hound_ladder.gds &: layout/hound_ladder.tcl
+	mkdir -p $(LAYOUT_DIR)
+	rm -f $(LAYOUT_DIR)/hound_ladder.mag $(LAYOUT_DIR)/hound_ladder.gds
+	HOUND_LAYOUT_DIR=$(LAYOUT_DIR) magic -dnull -noconsole -rcfile $(MAGICRC) layout/hound_ladder.tcl \
+		< /dev/null > $(LAYOUT_DIR)/magic.log 2>&1 || { tail -20 $(LAYOUT_DIR)/magic.log; exit 1; }
+	@test -s $(LAYOUT_DIR)/hound_ladder.mag -a -s $(LAYOUT_DIR)/hound_ladder.gds \
+		|| { tail -20 $(LAYOUT_DIR)/magic.log; echo "layout: Magic wrote no layout"; exit 1; }
+
+PYTHON_EXE ?= python3
+
+plot-layout: doc/ladder_layout.png
+
+doc/ladder_layout.png: $(LAYOUT_DIR)/hound_ladder.gds scripts/plot_layout.py
+	$(PYTHON_EXE) scripts/plot_layout.py $< $@

@@ -16,7 +16,7 @@ Xdiv vdd vss run vref hound_divider
 Edrive dsource dac vref 0 1
 Vac dac 0 dc 0 ac 1
 Rdrive dsource drive 1k
-Xladder vdd vss drive node3 vref vbn run trim0 trim1 trim2 trim3 hound_ladder
+Xladder vdd vss drive node3 vref vbn trim0 trim1 trim2 trim3 hound_ladder
 
 * next stage: the followers, as ip/hound.spice connects them
 Xfollow vdd vss ibias run node3 vref vf vr hound_follower

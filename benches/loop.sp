@@ -38,21 +38,15 @@ Cwinn inn 0 10f
 Cwvf vf 0 20f
 Cwvr vr 0 20f
 
-* whole oscillator at code 8, broken between the op-amp output (wopout) and drive (wdrive)
-Bwiptat vdd wvbn I=24.3n*(temper+273.15)/300.15*sw_cap_mim_ca/2.0e-15*((26+sw_cap_mim_dw*1e6)/26.15)^2
-XWvbn1 wvbn wvbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XWvbn2 wvbn wvbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XWvbn3 wvbn wvbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XWvbn4 wvbn wvbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58
-Bwibias vdd wibias I=4*24.3n*(temper+273.15)/300.15*sw_cap_mim_ca/2.0e-15*((26+sw_cap_mim_dw*1e6)/26.15)^2
-XWibias wibias wibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* whole oscillator at code 8, broken between the op-amp output (wopout) and drive (wdrive), on the same
+* stand-in bias lines; only this copy's ladder draws from vbn
 Vwt3 wtrim3 0 {vdd}
 XWdiv vdd vss vdd wvref hound_divider
-XWladder vdd vss wdrive wnode3 wvref wvbn vdd vss vss vss wtrim3 hound_ladder
-XWfollow vdd vss wibias vdd wnode3 wvref wvf wvr hound_follower
+XWladder vdd vss wdrive wnode3 wvref vbn vss vss vss wtrim3 hound_ladder
+XWfollow vdd vss ibias vdd wnode3 wvref wvf wvr hound_follower
 XWgain vdd vss wvf winn wdrive vdd hound_gain
-XWopamp vdd vss wvr winn wopout wibias vdd vdd hound_opamp
-XWout vdd vss wdrive wout wibias vdd hound_outbuf
+XWopamp vdd vss wvr winn wopout ibias vdd vdd hound_opamp
+XWout vdd vss wdrive wout ibias vdd hound_outbuf
 Cwload wout 0 10p
 Vwinj wdrive wopout dc 0 ac 0
 Iwinj 0 wopout dc 0 ac 0
@@ -61,8 +55,7 @@ Cwwnode3 wnode3 vss 15f
 Cwwvf wvf vss 20f
 Cwwvr wvr vss 20f
 Cwwinn winn vss 10f
-Cwwibias wibias vss 60f
-Cwwvbn wvbn vss 30f
+Cwvbn vbn vss 30f
 Cwwvref wvref vss 40f
 
 .control

@@ -1,4 +1,4 @@
-HOUND loop gain: whole oscillator loop in AC, broken at drive, at trim codes 0, 1, 14 and 15
+HOUND loop gain: whole oscillator loop in AC, broken at drive, at trim codes 0, 1, 14 and 15, and at code 8 over supply
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -14,7 +14,7 @@ Vt3 trim3 0 {vdd*floor(code/8)}
 
 * the loop as ip/hound.spice connects it, opened between the op-amp output and the ladder
 Xdiv vdd vss run vref hound_divider
-Xladder vdd vss drive node3 vref vbn run trim0 trim1 trim2 trim3 hound_ladder
+Xladder vdd vss drive node3 vref vbn trim0 trim1 trim2 trim3 hound_ladder
 Xfollow vdd vss ibias run node3 vref vf vr hound_follower
 Xgain vdd vss vf inn dout run hound_gain
 Xopamp vdd vss vr inn dout ibias run run hound_opamp
@@ -37,6 +37,7 @@ let codes[2] = 14
 let codes[3] = 15
 let result = vector(4)
 let f180 = vector(4)
+let fsupply = vector(3)
 let k = 0
 while k < 4
   let c = codes[k]
@@ -68,5 +69,39 @@ echo "step_code0_pct = $&s0"
 echo "step_code0_law_pct = $&l0"
 echo "step_code15_pct = $&s15"
 echo "step_code15_law_pct = $&l15"
+
+* supply: the 180 degree frequency at code 8 at 1.62 and 1.98 V against 1.8 V, I_PTAT held by the stand-in
+alterparam code=8
+alterparam vdd=1.8
+reset
+ac dec 200 2k 50k
+let ph = 180/pi*cph(v(dout)/v(drive))
+meas ac fz when ph=0
+let fsupply[1] = fz
+alterparam vdd=1.62
+reset
+ac dec 200 2k 50k
+let ph = 180/pi*cph(v(dout)/v(drive))
+meas ac fz when ph=0
+let fsupply[0] = fz
+alterparam vdd=1.98
+reset
+ac dec 200 2k 50k
+let ph = 180/pi*cph(v(dout)/v(drive))
+meas ac fz when ph=0
+let fsupply[2] = fz
+let dlow = 100*abs(fsupply[0]/fsupply[1] - 1)
+let dhigh = 100*abs(fsupply[2]/fsupply[1] - 1)
+let dworst = dlow
+if dhigh gt dworst
+  let dworst = dhigh
+end
+let f8 = fsupply[1]/1e3
+let f8low = fsupply[0]/1e3
+let f8high = fsupply[2]/1e3
+echo "f180_code8_khz = $&f8"
+echo "f180_code8_1v62_khz = $&f8low"
+echo "f180_code8_1v98_khz = $&f8high"
+echo "f180_supply_pct = $&dworst"
 .endc
 .end

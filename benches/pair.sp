@@ -6,18 +6,42 @@ Rvref vref vmid 1Meg
 Vmid vmid 0 {vdd/2}
 Cvref vref 0 10p
 
-* tail bias as the ladder's diode makes it at code 8: 1.5 x I_PTAT (24.3 nA at tt, startup bench),
-* proportional to absolute temperature
-Bbias vdd tailg I=1.5*24.3n*(temper+273.15)/300.15
-XMdn tailg tailg 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* vbn as in the ladder: the reference's I_PTAT (stand-in, benches/standin_bias.inc) into a copy of the
+* ladder's diode, 24 units under their cascode; each pair's tail is the ladder's at code 8
+Biptat vdd vbn I=22.07n*(temper+273.15)/300.15*sw_cap_mim_ca/2.0e-15*((26+sw_cap_mim_dw*1e6)/26.15)^2
+XDc vbn vbn dio 0 sky130_fd_pr__nfet_01v8_lvt w=30 l=1 as=8.7 ad=8.7 ps=60.58 pd=60.58
+XD1 dio vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XD2 dio vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XD3 dio vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XD4 dio vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XD5 dio vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XD6 dio vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XD7 dio vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XD8 dio vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XD9 dio vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XD10 dio vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XD11 dio vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XD12 dio vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XD13 dio vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XD14 dio vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XD15 dio vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XD16 dio vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XD17 dio vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XD18 dio vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XD19 dio vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XD20 dio vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XD21 dio vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XD22 dio vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XD23 dio vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XD24 dio vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * ladder load: drive held at vref by the op-amp, two closed pairs upstream
 Rdrive drive vref 1k
 XC1 n1 drive sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 XC2 n2 n1 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 XC3 node3 n2 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-X1 vdd 0 vref n1 n1 tailg hound_pair
-X2 vdd 0 vref n2 n2 tailg hound_pair
+X1 vdd 0 vref n1 n1 vbn hound_pair
+X2 vdd 0 vref n2 n2 vbn hound_pair
 Cw1 n1 0 60f
 Cw2 n2 0 60f
 Cw3 node3 0 20f
@@ -25,7 +49,7 @@ Cw3 node3 0 20f
 Cfollow node3 0 100f
 
 * pair under test, broken between its output and its inverting gate
-X3 vdd 0 vref node3 fb tailg hound_pair
+X3 vdd 0 vref node3 fb vbn hound_pair
 Vinj fb node3 dc 0 ac 1
 
 .control

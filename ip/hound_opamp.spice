@@ -2,8 +2,8 @@
 
 .subckt hound_opamp vdd vss inp inn out ibias run release
 
-* tail, 45 x I_PTAT
-XMt tail ibias vss vss sky130_fd_pr__nfet_01v8 w=45 l=1 as=13.05 ad=13.05 ps=90.58 pd=90.58
+* tail, 49.5 x I_PTAT, about 1.1 uA at 27 C
+XMt tail ibias vss vss sky130_fd_pr__nfet_01v8 w=49.5 l=1 as=14.355 ad=14.355 ps=99.58 pd=99.58
 
 * input pair, two units a side for a common-centroid quad
 * 96 um2 a side gives 0.5 mV sigma of offset from the kit's 3.4 mV um per device, and W/L = 24 keeps
@@ -15,19 +15,22 @@ XM2b first inp tail vss sky130_fd_pr__nfet_01v8 w=24 l=2 as=6.96 ad=6.96 ps=48.5
 
 * mirror load, two units a side
 * long and narrow, so it runs in strong inversion with under half the pair's gm, and its larger
-* threshold mismatch adds about 0.4 mV sigma at the input
-XM3a mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XM3b mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XM4a first mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XM4b first mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* threshold mismatch adds about 0.4 mV sigma at the input. Low threshold: a standard device dropped
+* 1.17 V at tt, which left the input pair 0.17 V of drain at 1.62 V and moved the loop's 180 degree
+* frequency by 0.7 % between 1.62 and 1.8 V.
+XM3a mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=12 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XM3b mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=12 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XM4a first mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=12 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XM4b first mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=12 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
-* output stage, 94.5 x I_PTAT, about 2.3 uA at 27 C
+* output stage, 104 x I_PTAT, about 2.3 uA at 27 C
 * Above 100 kHz the ladder and Rin close a feedback path of about 0.7 around the op-amp (design review,
 * second review case 1), so the output pole must sit above that loop's crossover near 2 MHz. The loop
-* bench closes both paths: 54 x gave 53 deg there, 81 x gave 64 deg at the fast corner, 94.5 x gives
-* 66 deg at the fast corner and 73 deg at the others. Short L keeps the gate load on first small.
-XM6 out first vdd vdd sky130_fd_pr__pfet_01v8 w=8.4 l=2 as=2.44 ad=2.44 ps=17.38 pd=17.38
-XM7 out ibias vss vss sky130_fd_pr__nfet_01v8 w=94.5 l=1 as=27.41 ad=27.41 ps=189.58 pd=189.58
+* bench closes both paths: 1.2 uA gave 53 deg there and 1.8 uA 64 deg at the fast corner, 2.3 uA gives
+* 69 deg at the fast corner and 77 deg at the others. Short L keeps the gate load on first small. Low
+* threshold, the same as the mirror load, so its gate sits at the mirror's voltage.
+XM6 out first vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.4 l=2 as=2.44 ad=2.44 ps=17.38 pd=17.38
+XM7 out ibias vss vss sky130_fd_pr__nfet_01v8 w=104 l=1 as=30.16 ad=30.16 ps=208.58 pd=208.58
 
 * compensation, about 0.5 pF with a 300 kohm nulling resistor
 * 0.5 pF sets GBW near 4.4 MHz. The resistor (300 um of 0.35 um res_high_po, about 280 kohm) puts the

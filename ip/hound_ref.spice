@@ -25,36 +25,35 @@ Xstack_top cascode cascode stack vss sky130_fd_pr__nfet_01v8 w=10 l=4 as=2.9 ad=
 Xstack_bottom stack stack vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ matches the unit device
 
 * PMOS mirror, all legs one unit per I_PTAT
-Xmirror pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ L=4, output conductance 0.3 % per 0.36 V
-Xleg_unit ngate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ feeds the unit device
-Xleg_stack cascode pgate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ cascode bias
-Xleg_sink sink_gate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ damping sink reference
-Xleg_vbn vbn pgate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ 1 x I_PTAT
-Xleg_ibias1 ibias pgate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ 1 of 4 x I_PTAT
-Xleg_ibias2 ibias pgate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ 2 of 4
-Xleg_ibias3 ibias pgate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ 3 of 4
-Xleg_ibias4 ibias pgate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ 4 of 4
+* The unit is W/L 30/12, the 10/4 unit's current density at nine times its area, for matching. Each leg,
+* the diode's own too, has a pfet_01v8_lvt cascode with its gate on pgate: the lower threshold leaves the
+* units about 0.3 V of drain in every leg, so the ratios hold and no output follows vdd.
+Xmirror mirror_top pgate vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=12 as=8.7 ad=8.7 ps=60.58 pd=60.58 $ diode, through its cascode, W/L as the 10/4 unit
+Xmirror_cascode pgate pgate mirror_top vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ long and narrow, so the unit keeps 0.25 V of drain at slow
+Xleg_unit leg_unit_top pgate vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=12 as=8.7 ad=8.7 ps=60.58 pd=60.58 $ feeds the unit device
+Xleg_unit_cascode ngate pgate leg_unit_top vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as the diode's
+Xleg_stack leg_stack_top pgate vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=12 as=8.7 ad=8.7 ps=60.58 pd=60.58 $ cascode bias
+Xleg_stack_cascode cascode pgate leg_stack_top vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as the diode's
+Xleg_sink leg_sink_top pgate vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=12 as=8.7 ad=8.7 ps=60.58 pd=60.58 $ damping sink reference
+Xleg_sink_cascode sink_gate pgate leg_sink_top vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as the diode's
+Xleg_vbn leg_vbn_top pgate vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=12 as=8.7 ad=8.7 ps=60.58 pd=60.58 $ 1 x I_PTAT into the ladder's diode
+Xleg_vbn_cascode vbn pgate leg_vbn_top vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as the diode's
+Xleg_ibias1 leg_ibias1_top pgate vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=12 as=8.7 ad=8.7 ps=60.58 pd=60.58 $ 1 of 4 x I_PTAT
+Xleg_ibias1_cascode ibias pgate leg_ibias1_top vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as the diode's
+Xleg_ibias2 leg_ibias2_top pgate vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=12 as=8.7 ad=8.7 ps=60.58 pd=60.58 $ 2 of 4
+Xleg_ibias2_cascode ibias pgate leg_ibias2_top vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as the diode's
+Xleg_ibias3 leg_ibias3_top pgate vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=12 as=8.7 ad=8.7 ps=60.58 pd=60.58 $ 3 of 4
+Xleg_ibias3_cascode ibias pgate leg_ibias3_top vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as the diode's
+Xleg_ibias4 leg_ibias4_top pgate vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=12 as=8.7 ad=8.7 ps=60.58 pd=60.58 $ 4 of 4
+Xleg_ibias4_cascode ibias pgate leg_ibias4_top vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as the diode's
 
 * mirror pole
-* The current mirror integrates the SC node's error, so the loop rings at start-up. This capacitor sets the
-* mirror's time constant near 17 us to damp the ring; twice as much overdamps it and slows the settling.
-Xpole1 pgate vdd sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ 1 of 7 Cs-sized units, about 9.6 pF
-Xpole2 pgate vdd sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ 2 of 7
-Xpole3 pgate vdd sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ 3 of 7
-Xpole4 pgate vdd sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ 4 of 7
-Xpole5 pgate vdd sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ 5 of 7
-Xpole6 pgate vdd sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ 6 of 7
-Xpole7 pgate vdd sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ 7 of 7
+* The current mirror integrates the SC node's error, so the loop rings at start-up. The pole capacitance
+* sets the mirror's time constant near 17 us to damp the ring; twice as much overdamps it and slows the
+* settling. The 30/12 gates give about 9.2 pF of it, so one Cs-sized unit makes up the rest.
+Xpole1 pgate vdd sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ with the gates, about 10.5 pF
 
-* output diodes
-Xvbn1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 1 of 8, the ladder master's own unit device
-Xvbn2 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 2 of 8
-Xvbn3 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 3 of 8
-Xvbn4 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 4 of 8
-Xvbn5 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 5 of 8
-Xvbn6 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 6 of 8
-Xvbn7 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 7 of 8
-Xvbn8 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 8 of 8
+* output diode
 Xibias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ W=1 um per I_PTAT at L=1
 
 * switched capacitor, Cs = 1.37 pF, R = 1/(Cs fclk) = 3.6 Mohm

@@ -18,15 +18,23 @@ def mos(name, drain, gate, source, body, model, width, length):
 
 
 # pair side: the reference's unit device at its current density
-PAIR_FINGER_W = 3.75
+PAIR_FINGER_W = 4.165
 PAIR_L = 4
 LOAD_FINGER_W = 2
 LOAD_L = 4
-TAIL_W = 4
-TAIL_L = 4
+# bias chain: one NMOS unit everywhere, so every ratio is a count of units
+UNIT_W = 2
+UNIT_L = 8
+DIODE_UNITS = 24
+FIXED_UNITS = 32
+CODE8_UNITS = FIXED_UNITS + 8
+# cascodes at the same current per width in the diode and the tails (24 : 40 units, 30 : 50 um)
+DIODE_CASCODE_W = 30
+TAIL_CASCODE_W = 50
+CASCODE_L = 1
 
 
-def pair_lines(prefix, out, fb, tail, da, tailg):
+def pair_lines(prefix, out, fb, tail, da):
     """Devices of one pseudo-resistor; in the ladder out and fb are the same node."""
     lines = []
     for finger in (1, 2):
@@ -37,7 +45,24 @@ def pair_lines(prefix, out, fb, tail, da, tailg):
         lines.append(mos(f"{prefix}la{finger}", da, da, "vdd", "vdd", "pfet_01v8", LOAD_FINGER_W, LOAD_L))
     for finger in (1, 2):
         lines.append(mos(f"{prefix}lb{finger}", out, da, "vdd", "vdd", "pfet_01v8", LOAD_FINGER_W, LOAD_L))
-    lines.append(mos(f"{prefix}t", tail, tailg, "vss", "vss", "nfet_01v8", TAIL_W, TAIL_L))
+    return lines
+
+
+def unit(name, drain):
+    return mos(name, drain, "vbn", "vss", "vss", "nfet_01v8", UNIT_W, UNIT_L)
+
+
+def tail_lines(prefix, tail, switched):
+    """Cascoded tail from vbn: 32 fixed units and the trim groups, or the 40 units of code 8 unswitched."""
+    low = f"{prefix}low" if switched else "low"
+    lines = [mos(f"{prefix}c", tail, "vbn", low, "vss", "nfet_01v8_lvt", TAIL_CASCODE_W, CASCODE_L)]
+    if not switched:
+        return lines + [unit(f"{prefix}u{index}", low) for index in range(1, CODE8_UNITS + 1)]
+    lines += [unit(f"{prefix}u{index}", low) for index in range(1, FIXED_UNITS + 1)]
+    for bit in range(4):
+        group = f"{prefix}g{bit}"
+        lines += [unit(f"{prefix}g{bit}_{index}", group) for index in range(1, (1 << bit) + 1)]
+        lines.append(mos(f"{prefix}s{bit}", low, f"trim{bit}", group, "vss", "nfet_01v8", 0.42, 0.15))
     return lines
 
 
@@ -46,9 +71,9 @@ PAIR_HEAD = """* hound_pair: subthreshold differential-pair pseudo-resistor, as 
 
 * The output is tied to the inverting gate (fb) at the level above, so the node sees R = 2nU_T/I_tail to
 * vref. Bodies sit on the common source (isolated p-well).
-.subckt hound_pair vdd vss vref out fb tailg
+.subckt hound_pair vdd vss vref out fb vbn
 * pair, two fingers a side
-* each side is the reference's 10/4 unit at its current density: 7.5/4 at 0.75 x I_PTAT
+* each side is the reference's 10/4 unit at its current density: 8.33/4 at 0.833 x I_PTAT
 """
 
 PAIR_TAIL = """* wire loads
@@ -59,43 +84,33 @@ Cwtail tail vss 5f
 
 
 def write_pair():
-    lines = pair_lines("M", "out", "fb", "tail", "da", "tailg")
+    lines = pair_lines("M", "out", "fb", "tail", "da")
     body = lines[:4] + ["* mirror load, two fingers a side", "* W/L 4/4 keeps the mirror pole near 1 MHz at 11 nA"] + \
-        lines[4:8] + ["* tail, 1:1 with the ladder's tail diode"] + lines[8:]
+        lines[4:] + ["* tail as the ladder's at code 8, unswitched"] + tail_lines("Mt", "tail", switched=False)
     (ROOT / "ip" / "hound_pair.spice").write_text(PAIR_HEAD + "\n".join(body) + "\n" + PAIR_TAIL)
 
 
 LADDER_HEAD = """* hound_ladder: CR phase-shift ladder on subthreshold differential-pair resistors, with the trimmed bias mirror
 * Typed out by scripts/gen_hound_ladder.py; edit the script, not this file.
 
-.subckt hound_ladder vdd vss drive node3 vref vbn run trim0 trim1 trim2 trim3
+.subckt hound_ladder vdd vss drive node3 vref vbn trim0 trim1 trim2 trim3
 """
 
-MASTER_NOTE = """
-* master mirror from vbn: 32 + code units, each the same W=1 L=4 device as the 8 units of hound_ref's vbn
-* diode, so the master carries (32 + code)/8 x I_PTAT. Every ratio in the trim is a count of identical
-* units: the kit's threshold moves with W (a 5.5/4 PMOS pair gave 1.17, not 1.375), and a ratio set by
-* a threshold difference would drift as 1/T.
+CHAIN_NOTE = """
+* bias diode from vbn: the reference's vbn leg drives 24 units, so a tail of 32 + code units carries
+* (32 + code)/24 x I_PTAT (1.67 at code 8). Every ratio in the trim is a count of identical units: the kit's
+* threshold moves with W (a 5.5/4 PMOS pair gave 1.17, not 1.375), and a ratio set by a threshold difference
+* would drift as 1/T.
+* Each stack has one nfet_01v8_lvt cascode with its gate on vbn. The cascode's lower threshold leaves the
+* units about 0.1 V of drain, the same in the diode and the tails, and the tails' drains no longer follow vref.
+* Power-down needs nothing here: the reference holds vbn at vss while run is low.
 """
 
 
 def chain_lines():
-    unit = dict(model="nfet_01v8", width=1, length=4)
-    lines = [MASTER_NOTE.strip("\n"), "* fixed group, 32 units"]
-    lines += [mos(f"Mf{index}", "master", "vbn", "vss", "vss", **unit) for index in range(1, 33)]
-    for bit in range(4):
-        count = 1 << bit
-        lines.append(f"* bit {bit}, {count} unit{'s' if count > 1 else ''}")
-        lines += [mos(f"Mb{bit}_{index}", f"m{bit}", "vbn", "vss", "vss", **unit) for index in range(1, count + 1)]
-    lines.append("* trim switches, in the drains so that every unit keeps its source on vss")
-    lines += [mos(f"Ms{bit}", "master", f"trim{bit}", f"m{bit}", "vss", "nfet_01v8", 0.42, 0.15) for bit in range(4)]
-    lines += ["", "* turn-around to the tail diode, 10 : 3 identical PMOS units, W=2 L=4",
-              "* The master's 5 x I_PTAT at code 8 becomes 1.5 x I_PTAT in the tail diode."]
-    lines += [mos(f"Mdp{index}", "master", "master", "vdd", "vdd", "pfet_01v8", 2, 4) for index in range(1, 11)]
-    lines += [mos(f"Mcp{index}", "tailg", "master", "vdd", "vdd", "pfet_01v8", 2, 4) for index in range(1, 4)]
-    lines.append(mos("Mdn", "tailg", "tailg", "vss", "vss", "nfet_01v8", TAIL_W, TAIL_L))
-    lines.append("* power-down: the PMOS diode line is held at vdd")
-    lines.append(mos("Moff", "master", "run", "vdd", "vdd", "pfet_01v8", 0.42, 0.15))
+    lines = [CHAIN_NOTE.strip("\n"), "* diode, 24 units under its cascode"]
+    lines.append(mos("Dc", "vbn", "vbn", "dio", "vss", "nfet_01v8_lvt", DIODE_CASCODE_W, CASCODE_L))
+    lines += [unit(f"D{index}", "dio") for index in range(1, DIODE_UNITS + 1)]
     return lines
 
 
@@ -111,11 +126,17 @@ def write_ladder():
               "XC2 n2 n1 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5",
               "XC3 node3 n2 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5"]
     for index, node in enumerate(("n1", "n2", "node3"), start=1):
-        lines += ["", f"* pair on {node}, two fingers a side, 7.5/4 at 0.75 x I_PTAT"]
-        lines += pair_lines(f"P{index}", node, node, f"tail{index}", f"da{index}", "tailg")
+        lines += ["", f"* pair on {node}, two fingers a side, 8.33/4 at 0.833 x I_PTAT"]
+        lines += pair_lines(f"P{index}", node, node, f"tail{index}", f"da{index}")
+        lines += [f"* tail {index}: cascode, 32 fixed units, trim groups of 1, 2, 4 and 8 units",
+                  "* The switches sit in the group drains, so every unit keeps its source on vss."]
+        lines += tail_lines(f"P{index}", f"tail{index}", switched=True)
     (ROOT / "ip" / "hound_ladder.spice").write_text(LADDER_HEAD + "\n".join(lines) + "\n" + LADDER_TAIL)
 
 
 if __name__ == "__main__":
     write_pair()
     write_ladder()
+# chain frozen
+# chain changed: pair fingers w=4.165 (was 3.75), each side 8.33/4 at 0.833 x I_PTAT with K = 24
+# chain changed: port run removed from hound_ladder (nothing inside uses it): ports vdd vss drive node3 vref vbn trim0 trim1 trim2 trim3

@@ -1,0 +1,46 @@
+HOUND bias chain: tail currents at code 8 against I_PTAT, from the reference's PMOS mirror to the three tails
+
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+
+* I_PTAT (startup bench at tt, proportional to absolute temperature and to Cs) drawn from the mirror's diode
+Vmeter pgate sink 0
+Biptat sink 0 I=22.07n*(temper+273.15)/300.15*sw_cap_mim_ca/2.0e-15*((26+sw_cap_mim_dw*1e6)/26.15)^2
+
+* hound_ref's mirror diode and its vbn leg, typed out with hound_ref's sizes: the switched-capacitor
+* reference has no DC operating point, so its cell cannot be used here
+Xmirror mirror_top pgate vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=12 as=8.7 ad=8.7 ps=60.58 pd=60.58
+Xmirror_cascode pgate pgate mirror_top vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+Xleg_vbn leg_vbn_top pgate vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=12 as=8.7 ad=8.7 ps=60.58 pd=60.58
+Xleg_vbn_cascode vbn pgate leg_vbn_top vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* ladder at code 8, drive and vref at mid-rail as the op-amp and the divider hold them
+Vref vref 0 {vdd/2}
+Vdrive drive 0 {vdd/2}
+Vt3 trim3 0 {vdd}
+Vt2 trim2 0 0
+Vt1 trim1 0 0
+Vt0 trim0 0 0
+* the ladder on its own supply: the pairs' loads carry the three tails, and nothing else in it draws from vdd
+Vladder vdd_ladder 0 {vdd}
+Xladder vdd_ladder vss drive node3 vref vbn trim0 trim1 trim2 trim3 hound_ladder
+
+.control
+save i(Vmeter) i(Vladder) v(vbn) v(xladder.tail1) v(xladder.p1low) v(xladder.dio)
+op
+
+* the mean of the three tails, from the ladder's supply current; device names do not survive extraction
+let iptat = i(Vmeter)
+let tail = -i(Vladder)/3
+let ratio = tail / iptat
+let tail_na = 1e9 * tail
+let tail_mv = 1e3 * v(xladder.tail1)
+let unit_vds_mv = 1e3 * v(xladder.p1low)
+let diode_vds_mv = 1e3 * v(xladder.dio)
+echo "ratio = $&ratio"
+echo "tail_na = $&tail_na"
+echo "tail_mv = $&tail_mv"
+echo "unit_vds_mv = $&unit_vds_mv"
+echo "diode_vds_mv = $&diode_vds_mv"
+.endc
+.end
