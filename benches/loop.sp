@@ -27,7 +27,7 @@ Vinj drive opout dc 0 ac 0
 Iinj 0 opout dc 0 ac 0
 
 * loads on drive: the ladder's first capacitor into the first pair, the output buffer's gate, wire
-XCl nl drive sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+XCl nl drive sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 Rl nl vref 3.2Meg
 Cbuf drive 0 50f
 Cwdrive drive 0 50f

@@ -37,9 +37,9 @@ XD24 dio vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * ladder load: drive held at vref by the op-amp, two closed pairs upstream
 Rdrive drive vref 1k
-XC1 n1 drive sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-XC2 n2 n1 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-XC3 node3 n2 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+XC1 n1 drive sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+XC2 n2 n1 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+XC3 node3 n2 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 X1 vdd 0 vref n1 n1 vbn hound_pair
 X2 vdd 0 vref n2 n2 vbn hound_pair
 Cw1 n1 0 60f

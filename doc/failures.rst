@@ -81,3 +81,67 @@ Start-up bench read 168 nA for I_PTAT
   Cause: the bench's vbn load was still one W = 40 device, sized against the old 4 x W = 10 diode, so it copied
   the diode at a different ratio and width.
   Fix: the load is the master's 40 units, of which the metered 8 are the diode's own copy; the bench reads 23.7 nA.
+
+The second phase
+----------------
+
+These were met while closing corners, crossings and mismatch and drawing the ladder. Figures are from
+``signoff sim`` with ``--samples 0`` unless a sample count is given.
+
+I_PTAT read 7 % high through a copy of the vbn diode
+  Seen: with the reference's output legs cascoded, ``startup`` at tt gave 22.07 nA where the first cut had read
+  23.7 nA, with the SC node unchanged (80.4 mV against 80.6 mV).
+  Cause: the bench metered a copy of the vbn diode whose drain sat at vdd/2, and the drain-induced barrier lowering
+  of the L = 4 unit added current. The ladder's old master had its drains near 0.9 V too, so its real ratio was
+  1.60 at tt, not the 1.5 it was drawn for.
+  Fix: the meter sits in series with a copy of the ladder's cascoded diode, so it reads the leg current itself.
+  Every stand-in now uses 22.07 nA, and the op-amp's two stages were widened by the same 10 % to keep their
+  currents.
+
+Supply steps shorter than the reference's slow mode
+  Seen: the first supply sweep in ``startup`` gave 0.96 % from steps of 150 us.
+  Cause: the hold capacitor, 20 Cs against the switched resistor, gives the reference a mode near 100 us, so each
+  step read the recovery and not the new level.
+  Fix: two 400 us segments at the two supplies that the corner does not run at; the figure is 0.04 to 0.07 %.
+
+A low-threshold cascode barely undercuts the long unit
+  Seen: a W/L 8/0.5 nfet_01v8_lvt cascode over the chain's 2/8 units left the units 57 mV of drain.
+  Cause: at the units' low current density their own V_GS is close to the cascode's, so the threshold step alone
+  does not open enough drain.
+  Fix: a wide cascode at low density (30/1 over the diode, 50/1 over each tail) leaves about 0.1 V, the same in
+  the diode and the tails. Under about 4 U_T of drain the cascode's own mismatch adds up to 0.9 % to the chain.
+
+Loop's 180 degree frequency moved 3.5 % over supply
+  Seen: ``loopgain`` at tt, with I_PTAT held by the stand-in, gave 13.49 and 14.46 kHz at 1.62 and 1.98 V against
+  13.98 kHz at 1.8 V on the first cut's chain.
+  Cause: runs with parts of the loop on a fixed supply put about 2 % of it in the master and turn-around, whose
+  drains followed vdd, 0.6 % in vref moving the tails' drains, and 0.7 % in the op-amp, whose standard-threshold
+  mirror load dropped 1.17 V and left the input pair 0.17 V of drain at 1.62 V.
+  Fix: the chain is one cascoded mirror stage from the reference's cascoded leg, and the op-amp's mirror load and
+  output device are pfet_01v8_lvt. The figure is 0.41 to 0.56 % over the corners.
+
+Full top plates on the ladder's MIMs
+  Seen: the first extraction of the drawn ladder moved f180 down 5 % at tt.
+  Cause: Magic takes metal4 over metal3 as wiring even where the top plate lies between them, about 88 fF across
+  each capacitor that is not there.
+  Fix: each top plate is contacted by a 0.8 um metal4 strap along one edge, which leaves 5.4 fF.
+
+Ladder node wiring of 57 fF
+  Seen: the extracted ladder had 57 fF of wiring on n1 and n2 against the 50 fF budget.
+  Cause: each pair sat over its own capacitor with its node's column at the row's end, and the metal2 tracks ran
+  over the n-well at vdd.
+  Fix: each pair is centred on the gap where its node drops to the capacitors and mirrored so that the node's
+  drains meet at the centre, which gives 38 fF on n1 and n2 and 15 fF on node3.
+
+Single trim units in the corners of the array
+  Seen: the first common-centroid placement of the bias array left the three one-unit trim groups in corner places,
+  5.5 pitches from the centre.
+  Cause: point-symmetric places were handed out nearest-first to the large groups.
+  Fix: groups with an odd count get the places nearest the centre first; every group's centroid is at the centre
+  except the single units, half a pitch off.
+
+Pair sides 11 % off the reference's current density
+  Seen: with the ladder's diode at 24 units, each pair side carries 0.833 x I_PTAT while the pair was still 7.5/4,
+  the width for 0.75 x I_PTAT.
+  Cause: the diode count was chosen to centre code 8, after the pair was sized.
+  Fix: each side is two fingers of 4.165/4, 8.33/4 in all, the reference's 10/4 unit at 0.833 of its current.

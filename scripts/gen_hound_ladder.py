@@ -121,10 +121,11 @@ LADDER_TAIL = """.ends hound_ladder
 def write_ladder():
     lines = chain_lines()
     lines += ["", "* ladder: drive -C- n1 -C- n2 -C- node3, a pair to vref on each node",
-              "* 2 pF each. Bottom plates (c1) face the driving side, so node3 carries none.",
-              "XC1 n1 drive sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5",
-              "XC2 n2 n1 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5",
-              "XC3 node3 n2 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5"]
+              "* 31 um squares, about 1.95 pF each: the side centres code 8 between slow and fast process at 27 C and",
+              "* 1.8 V. Bottom plates (c1) face the driving side, so node3 carries none.",
+              "XC1 n1 drive sky130_fd_pr__cap_mim_m3_1 w=31 l=31",
+              "XC2 n2 n1 sky130_fd_pr__cap_mim_m3_1 w=31 l=31",
+              "XC3 node3 n2 sky130_fd_pr__cap_mim_m3_1 w=31 l=31"]
     for index, node in enumerate(("n1", "n2", "node3"), start=1):
         lines += ["", f"* pair on {node}, two fingers a side, 8.33/4 at 0.833 x I_PTAT"]
         lines += pair_lines(f"P{index}", node, node, f"tail{index}", f"da{index}")
