@@ -1,4 +1,4 @@
-"""drift bench: frequency at code 8 at 0, 27 and 70 C on the corner's process and supply (box method), the three runs side by side."""
+"""drift bench: frequency at code 8 at 0, 27 and 70 C on the corner's process and supply (box method)."""
 
 import sys
 
@@ -11,7 +11,8 @@ CODE = 8
 def main():
     try:
         env = environment()
-        runs = run_many({temp: (f"drift_{temp}c", CODE, temp, env["SIGNOFF_VDD"]) for temp in TEMPERATURES})
+        runs = run_many({temp: (f"drift_{temp}c", CODE, temp, env["SIGNOFF_VDD"]) for temp in TEMPERATURES},
+                        side_by_side=len(TEMPERATURES))
         frequency = {temp: runs[temp][0] for temp in TEMPERATURES}
     except RunError as error:
         print(f"drift: {error}", file=sys.stderr)

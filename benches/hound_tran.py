@@ -35,6 +35,8 @@ Cload out 0 10p
 
 .control
 save v(out) v(en)
+* the controller's XSPICE bridges would cut trtol to 1 for every device; keep the default of 7
+set xtrtol=7
 tran 1u {stop}
 linearize v(out) v(en)
 set wr_singlescale
@@ -81,8 +83,12 @@ def header_at(header, temp, vdd, path):
     return path
 
 
-def run(name, code, temp, vdd, stop="3.5m", window=1e-3):
-    """Run the whole circuit from enable and return (frequency, swing) over the last window."""
+def run(name, code, temp, vdd, stop="2.5m", window=0.5e-3):
+    """Run the whole circuit from enable and return (frequency, swing) over the last window.
+
+    At 2.5 ms the frequency over the last 0.5 ms lies within 0.01 % of a 6 ms run's last millisecond
+    at tt and slow, which is all that trim and drift read.
+    """
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
     if not CONTROLLER.exists():
@@ -111,12 +117,12 @@ def run(name, code, temp, vdd, stop="3.5m", window=1e-3):
         raise RunError(f"{name}: {error}") from error
 
 
-def run_many(jobs):
-    """Run several whole-circuit runs side by side, one ngspice process (one thread) each.
+def run_many(jobs, side_by_side=2):
+    """Run several whole-circuit runs, at most side_by_side at a time, one ngspice process (one thread) each.
 
     jobs maps a key to the arguments of run(); returns the key mapped to run()'s result. Any failed run
     raises its RunError after all have finished, so no run is left behind.
     """
-    with ThreadPoolExecutor(max_workers=max(len(jobs), 1)) as pool:
+    with ThreadPoolExecutor(max_workers=max(min(len(jobs), side_by_side), 1)) as pool:
         futures = {key: pool.submit(run, *args) for key, args in jobs.items()}
     return {key: future.result() for key, future in futures.items()}

@@ -1,4 +1,4 @@
-HOUND osc: the whole circuit from enable at code 8, 6 ms
+HOUND osc: the whole circuit from enable at code 8, 3 ms
 
 Vdd vdd 0 {vdd}
 
@@ -23,9 +23,12 @@ Cload out 0 10p
 
 .control
 save v(out) v(en) v(ready) v(vdd) i(vdd) v(xhound.drive) v(xhound.release)
-tran 1u 6m
-meas tran idd avg i(vdd) from=5m to=6m
-meas tran vsupply avg v(vdd) from=5m to=6m
+* The controller's XSPICE bridges make ngspice cut trtol from 7 to 1 for every device, which more than
+* doubles the timepoints. xtrtol keeps the default of 7. ready rises 512 clocks after en, near 2.67 ms.
+set xtrtol=7
+tran 1u 3m
+meas tran idd avg i(vdd) from=2m to=3m
+meas tran vsupply avg v(vdd) from=2m to=3m
 let power = -idd*vsupply*1e6
 echo "power_uw = $&power"
 meas tran ready_ms when v(ready)=0.9 rise=1

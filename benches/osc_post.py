@@ -1,4 +1,4 @@
-"""Post script of the osc bench: frequency, swing and wake-up from the waveform the deck wrote."""
+"""Post script of the osc bench: frequency, swing, wake-up and harmonics from the waveform the deck wrote."""
 
 import os
 import sys
@@ -16,4 +16,4 @@ if not vdd:
     sys.exit("osc_post: SIGNOFF_VDD is not set")
 
 sys.exit(measure.main([str(Path(run_dir) / "osc.txt"), "--signal", "v(out)", "--enable", "v(en)",
-                       "--supply", "none", "--vdd", vdd]))
+                       "--supply", "none", "--vdd", vdd, "--harmonics", "10"]))

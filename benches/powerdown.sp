@@ -26,7 +26,7 @@ Xctrl vddd 0 clk en run_alone release_alone ready_alone hound_ctrl
 
 .control
 save i(vdd) i(vddd) @m.xhound.xfollow.xmf1.msky130_fd_pr__nfet_03v3_nvt[id] @m.xhound.xfollow.xmf2.msky130_fd_pr__nfet_03v3_nvt[id] @m.xhound.xfollow.xmf3.msky130_fd_pr__nfet_03v3_nvt[id] @m.xhound.xfollow.xmf4.msky130_fd_pr__nfet_03v3_nvt[id] @m.xhound.xfollow.xmf5.msky130_fd_pr__nfet_03v3_nvt[id] @m.xhound.xfollow.xmf6.msky130_fd_pr__nfet_03v3_nvt[id] @m.xhound.xfollow.xmf7.msky130_fd_pr__nfet_03v3_nvt[id] @m.xhound.xfollow.xmf8.msky130_fd_pr__nfet_03v3_nvt[id] @m.xhound.xfollow.xmr1.msky130_fd_pr__nfet_03v3_nvt[id] @m.xhound.xfollow.xmr2.msky130_fd_pr__nfet_03v3_nvt[id] @m.xhound.xout.xmf1.msky130_fd_pr__nfet_03v3_nvt[id] @m.xhound.xout.xmf2.msky130_fd_pr__nfet_03v3_nvt[id]
-tran 10n 100u
+tran 1u 100u
 meas tran idd avg i(vdd) from=50u to=100u
 meas tran iddd avg i(vddd) from=50u to=100u
 let idd_na = -idd*1e9

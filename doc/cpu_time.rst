@@ -1,11 +1,97 @@
 CPU time
 ========
 
-Each bench was run once at each corner with ``signoff sim signoff/hound.toml BENCH --corner CORNER --samples 0``
-on the schematics at commit 258253f (``startup`` and ``powerdown`` at commit 935f8cb), on the 8-core development
-machine with up to ten ngspice processes running side by side. CPU time is user plus system time of the whole
-command and its children, from ``/usr/bin/time``; wall time is for the same command. Each ngspice run has one
-thread.
+The whole-circuit transients set the length of CI. Each of them runs the controller's RTL through d_cosim, and
+ngspice then cuts the transient's truncation tolerance (trtol) from 7 to 1 for every device in the circuit, which
+more than doubles the timepoints (16456 against 6930 accepted in the first 0.5 ms of ``osc`` at tt). Two other
+settings were tried there and left out. Clock edges of 20 ns in place of 5 ns saved 16 % of the timepoints but no
+CPU time, and a largest step of 2 us in place of 1 us changed neither. The decks of ``osc``, ``trim`` and
+``drift`` therefore set ``xtrtol=7``, the default that ngspice uses without XSPICE devices. The runs are also
+shorter. ``osc`` stops at 3 ms, after ready (512 clocks after en, at 2.67 ms), and measures frequency, swing, THD
+and power over the last millisecond. ``trim`` and ``drift`` stop at 2.5 ms and read the frequency over the last
+0.5 ms. ``powerdown`` steps at up to 1 us instead of 10 ns, because it averages the supply current over 50 us and
+the clock edges are breakpoints anyway.
+
+Accuracy of the shorter runs
+----------------------------
+
+Each pair below ran on the same netlist, the old settings first. The ``osc`` pair ran on the schematics at commit
+db11fdb. The ``trim`` and ``drift`` runs (one ngspice process each, from the benches' own code) ran on the working
+tree on 2026-12-25 before commit 2f8498f, and ``powerdown`` on the working trees of the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Old settings
+     - New settings
+     - Change
+   * - ``osc`` at tt, frequency
+     - 9275.49 Hz (6 ms, trtol 1)
+     - 9275.67 Hz (3 ms, trtol 7)
+     - +0.002 %
+   * - ``osc`` at tt, swing
+     - 927.88 mV
+     - 927.97 mV
+     - +0.01 %
+   * - ``osc`` at tt, power
+     - 17.852 uW
+     - 17.831 uW
+     - -0.12 %
+   * - ``osc`` at tt, wake-up, ready, release step
+     - 0.785 ms, 2.6685 ms, 675 mV
+     - 0.785 ms, 2.6685 ms, 676 mV
+     - under 0.1 %
+   * - ``osc`` at tt, THD and h3
+     - -27.64 dBc, -27.89 dBc
+     - -27.65 dBc, -27.89 dBc
+     - 0.01 dB
+   * - ``osc`` at tt, commit 2f8498f, frequency and swing
+     - 9666.0 Hz, 894.0 mV
+     - 9666.3 Hz, 894.05 mV
+     - +0.003 %, +0.006 %
+   * - trim run, code 8, 27 C
+     - 9806.28 Hz (3.5 ms, trtol 1)
+     - 9806.16 Hz (2.5 ms, trtol 7)
+     - -0.001 %
+   * - trim run, code 9, 27 C
+     - 10058.2 Hz
+     - 10058.4 Hz
+     - +0.002 %
+   * - drift run, code 8, 0 C
+     - 9794.84 Hz (3.5 ms, trtol 7)
+     - 9794.54 Hz
+     - -0.003 %
+   * - drift run, code 8, 70 C
+     - 9832.79 Hz (3.5 ms, trtol 7)
+     - 9832.39 Hz
+     - -0.004 %
+   * - ``powerdown`` at tt, idd
+     - 0.7049 nA (10 ns step)
+     - 0.7067 nA (1 us step)
+     - +0.25 %
+   * - ``powerdown`` at fast, idd
+     - 4.2403 nA
+     - 4.2423 nA
+     - +0.05 %
+
+At slow (ss, 1.62 V, 0 C) on the db11fdb schematics, a 6 ms run with trtol 7 gives the same frequency over
+2.0 to 2.5 ms as over its last millisecond within 0.004 %. The old 0 C and 70 C drift runs at trtol 1 were not
+completed, so those two rows compare the window only. Drift from the new runs is 55.1 ppm/C (55.3 ppm/C from the
+3.5 ms windows).
+
+Note that ``osc`` needs the swing settled before its last ten cycles (from about 1.9 ms), so a wake-up of more
+than about 1.8 ms fails the run with "swing has not settled" and the stop time must then grow with it.
+
+CPU time of each bench
+----------------------
+
+Each bench was run with ``/usr/bin/time signoff sim signoff/hound.toml BENCH --corner CORNER --samples 0`` on
+the working tree on 2026-12-25 (commit 2f8498f with the bench changes above, ``trim`` before that commit), on the
+8-core development machine while other simulations were running, so the figures can vary by up to 1.7 times from
+run to run. CPU time is user
+plus system time of the command and its children, and wall time is for the same command. Each ngspice run has
+one thread. Benches marked "not rerun" keep the figures from commit 258253f.
 
 .. list-table::
    :header-rows: 1
@@ -18,73 +104,95 @@ thread.
      - Runs of ngspice a corner
      - ``minutes``
    * - osc
-     - 925
-     - 837
-     - 892
-     - 930
-     - 1 (6 ms from enable)
-     - 40
+     - 224
+     - 247
+     - 219
+     - 248 (slow)
+     - 1 (3 ms from enable)
+     - 15
    * - trim
-     - 1488
-     - 1854
-     - 1828
-     - 1503
-     - 3 at tt, 4 at slow and fast (3.5 ms each, two side by side)
-     - 60
-   * - drift
-     - 1567
-     - 1297
-     - 1460
-     - 550
-     - 3 (3.5 ms each, side by side)
-     - 40
-   * - powerdown
-     - 129
-     - 132
-     - 147
-     - 147
-     - 1
-     - 10
-   * - startup
-     - 27
+     - 336
+     - not rerun
+     - not rerun
+     - 339 (tt)
+     - 2 at tt, up to 4 at slow and fast (2.5 ms each, at most two side by side)
      - 30
-     - 32
+   * - drift
+     - about 880 (its three runs)
+     -
+     -
+     - about 500
+     - 3 (2.5 ms each, at most two side by side)
+     - 25
+   * - powerdown
+     - 18
+     - 15
+     - 21
+     - 21
+     - 1
+     - 3
+   * - startup
+     - 27, not rerun
+     - 30, not rerun
+     - 32, not rerun
      - 32
      - 1
      - 5
    * - loop
-     - 3
-     - 2
-     - 3
+     - 3, not rerun
+     - 2, not rerun
+     - 3, not rerun
      - 3
      - 1
      - 2
    * - loopgain
-     - 2
-     - 3
-     - 3
+     - 2, not rerun
+     - 3, not rerun
+     - 3, not rerun
      - 3
      - 1 (four codes)
      - 2
    * - pair
-     - 1
-     - 1
-     - 1
+     - 1, not rerun
+     - 1, not rerun
+     - 1, not rerun
      - 1
      - 1
      - 2
-   * - logic
+   * - ladder
+     - not run here
+     -
+     -
+     -
      - 1
+     - 2
+   * - chain
+     - not run here
+     -
+     -
+     -
+     - 1
+     - 2
+   * - logic
+     - 1, not rerun
      -
      -
      - 1
      - Icarus, no corners
      - 2
 
-The ``minutes`` of each bench is its time-out for one run. It is set near twice the longest wall time above, because
-a whole ``signoff run`` shares the cores between benches and mismatch samples.
+The drift figure is not a ``signoff sim`` of the bench. It adds its three runs, made one at a time from the
+bench's own code on the trim bench's netlist: 492 s at 0 C, 166 s at 27 C (the trim run at code 8), and about
+220 s at 70 C, the share of a 3.5 ms run that took 305 s. Before these changes the same netlist took 826 s for
+the trim run at code 8 and 1295 s at code 9, against 166 s and 170 s now. ``osc`` at tt took 584 s at commit
+db11fdb with the old settings, against 123 s for the ngspice run alone with the new ones on the same netlist.
+``make sim`` on a fresh clone of commit 2f8498f took 1006 s of CPU and 1020 s of wall time with the old ``osc``,
+and 208 s and 209 s with the new one, the controller and the ladder's layout built first.
 
-One whole ``signoff run signoff/hound.toml`` runs ``osc`` at three corners and eight mismatch samples, ``trim`` at
-three corners and ``drift`` at tt. In CI (``.ci/run`` on a clean clone of commit 70a9e13, 8 cores, with the unit
-tests and the controller's builds) it took 2412 s of wall time and 15745 s (262 minutes) of CPU; the spec check alone
-took 2399 s. The planted faults reuse the spec check's clean figures and rerun only their own rows, 3 s in all.
+The ``minutes`` of each bench is its time-out for one run. It is set at three to five times the longest wall time
+above, because a whole ``signoff run`` shares the cores between benches and mismatch samples, and the 0 C runs of
+trim and drift are the slowest.
+
+The whole ``signoff run signoff/hound.toml`` has not been rerun with these changes. The last recorded one (``.ci/run``
+on a clean clone of commit 70a9e13, 8 cores) took 2412 s of wall time and 15745 s (262 minutes) of CPU, with
+``osc`` at 6 ms and trtol 1.

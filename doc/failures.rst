@@ -145,3 +145,10 @@ Pair sides 11 % off the reference's current density
   the width for 0.75 x I_PTAT.
   Cause: the diode count was chosen to centre code 8, after the pair was sized.
   Fix: each side is two fingers of 4.165/4, 8.33/4 in all, the reference's 10/4 unit at 0.833 of its current.
+
+Every whole-circuit transient ran at trtol 1
+  Seen: ``osc`` at tt took 584 s of CPU for 6 ms, and its log said "Reducing trtol to 1 for xspice 'A' devices".
+  Cause: ngspice lowers the truncation tolerance for the whole circuit whenever XSPICE devices are in it, here
+  the controller's d_cosim bridges, which more than doubles the timepoints.
+  Fix: the decks of ``osc``, ``trim`` and ``drift`` set ``xtrtol=7``, the default without XSPICE devices.
+  Frequency and swing moved by under 0.01 % on the same netlist (``doc/cpu_time.rst``).

@@ -1,4 +1,4 @@
-"""Waveform measurements for the HOUND benches: frequency, swing, wake-up and average power."""
+"""Waveform measurements for the HOUND benches: frequency, swing, wake-up, harmonics and average power."""
 
 import argparse
 import math
@@ -132,6 +132,46 @@ def wakeup(time, value, enable_time, tolerance=0.1, count=10):
     return settled - enable_time
 
 
+def harmonics(time, value, start=None, order=10):
+    """Harmonic amplitudes over the whole cycles after start, by least squares at the measured fundamental.
+
+    Returns the fundamental frequency and the amplitudes of harmonics 1 to order, in the unit of value.
+    """
+    if order < 2:
+        raise MeasureError(f"harmonic order {order} is below 2")
+    edges = cycles(time, value, start)
+    begin, end = edges[0], edges[-1]
+    fundamental = (len(edges) - 1) / (end - begin)
+    if order * fundamental > 0.5 / np.max(np.diff(time)):
+        raise MeasureError(f"harmonic {order} of {fundamental:.6g} Hz lies above half the sample rate")
+
+    # Fitting whole cycles keeps the harmonics apart when the window holds few of them.
+    keep = (time >= begin) & (time <= end)
+    phase = 2 * np.pi * fundamental * (time[keep] - begin)
+    basis = [np.ones_like(phase)]
+    for number in range(1, order + 1):
+        basis += [np.cos(number * phase), np.sin(number * phase)]
+    matrix = np.column_stack(basis)
+    if matrix.shape[0] < matrix.shape[1]:
+        raise MeasureError(f"{matrix.shape[0]} samples for {matrix.shape[1]} unknowns")
+    solution, *_ = np.linalg.lstsq(matrix, value[keep], rcond=None)
+
+    amplitude = np.hypot(solution[1::2], solution[2::2])
+    if not amplitude[0] > 0:
+        raise MeasureError("no fundamental in the window")
+    return fundamental, amplitude
+
+
+def distortion(time, value, start=None, order=10):
+    """Each harmonic's power and the total from harmonic 2 to order, in dBc."""
+    _, amplitude = harmonics(time, value, start, order)
+    ratio = (amplitude[1:] / amplitude[0]) ** 2
+    levels = {number: 10 * math.log10(power) if power > 0 else -math.inf
+              for number, power in enumerate(ratio, start=2)}
+    total = float(np.sum(ratio))
+    return (10 * math.log10(total) if total > 0 else -math.inf), levels
+
+
 def average(time, value, start, stop):
     keep = (time >= start) & (time <= stop)
     if np.count_nonzero(keep) < 2 or stop <= start:
@@ -148,7 +188,11 @@ def main(argv=None):
                         help="column of the supply current (negative out of the source); 'none' skips power")
     parser.add_argument("--vdd", type=float, required=True, help="supply voltage, V")
     parser.add_argument("--window", type=float, default=1e-3, help="length of the settled window at the end, s")
+    parser.add_argument("--harmonics", type=int, default=0,
+                        help="print THD over harmonics 2 to N and h2 to h5 (dBc); 0 prints none")
     args = parser.parse_args(argv)
+    if args.harmonics and args.harmonics < 5:
+        parser.error("--harmonics must be 0 or 5 and above")
 
     try:
         names = [args.signal, args.enable] + ([] if args.supply == "none" else [args.supply])
@@ -162,6 +206,10 @@ def main(argv=None):
         pp = swing(time, signal, start)
         wake = wakeup(time, signal, enable_time)
         results = [("freq_hz", freq), ("swing_mvpp", pp * 1e3), ("wakeup_ms", wake * 1e3)]
+        if args.harmonics:
+            total, levels = distortion(time, signal, start, args.harmonics)
+            results.append(("thd_dbc", total))
+            results += [(f"h{number}_dbc", levels[number]) for number in range(2, 6)]
         if args.supply != "none":
             power = -average(time, columns[args.supply], start, time[-1]) * args.vdd
             results.append(("power_uw", power * 1e6))

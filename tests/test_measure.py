@@ -120,3 +120,60 @@ def test_time_must_increase(tmp_path):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(measure.MeasureError, match="does not increase"):
         measure.read_wrdata(path, ["v(out)"])
+
+
+def levels_of(name):
+    time, columns = load(name)
+    return measure.distortion(time, columns["v(out)"], time[-1] - 1e-3)
+
+
+def test_harmonics_of_known_signal():
+    total, levels = levels_of("sine_h2_h3.txt")
+    assert levels[2] == pytest.approx(-30.0, abs=0.5)
+    assert levels[3] == pytest.approx(-40.0, abs=0.5)
+    assert levels[4] < -80 and levels[5] < -80
+    assert total == pytest.approx(10 * np.log10(1e-3 + 1e-4), abs=0.5)
+
+
+def test_harmonic_a_factor_of_2_lower_is_told_apart():
+    _, levels = levels_of("sine_h2_low.txt")
+    assert levels[2] == pytest.approx(-36.0, abs=0.5)
+    assert levels[3] == pytest.approx(-40.0, abs=0.5)
+
+
+def test_harmonics_need_whole_cycles():
+    time, columns = load("truncated.txt")
+    with pytest.raises(measure.MeasureError, match="rising crossings"):
+        measure.distortion(time, columns["v(out)"], time[-1] - 1e-3)
+
+
+def test_harmonics_above_half_the_sample_rate_are_refused():
+    time, columns = load("sine_h2_h3.txt")
+    with pytest.raises(measure.MeasureError, match="half the sample rate"):
+        measure.distortion(time, columns["v(out)"], time[-1] - 1e-3, order=60)
+
+
+def test_command_line_prints_harmonics():
+    result = subprocess.run([sys.executable, "-m", "model.measure", str(CASES / "sine_h2_h3.txt"), "--vdd", "1.8",
+                             "--harmonics", "10"], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["freq_hz"] == pytest.approx(9.67e3, rel=1e-3)
+    assert values["thd_dbc"] == pytest.approx(-29.59, abs=0.5)
+    assert values["h2_dbc"] == pytest.approx(-30.0, abs=0.5)
+    assert values["h3_dbc"] == pytest.approx(-40.0, abs=0.5)
+    assert values["h5_dbc"] < -80
+
+
+@pytest.mark.parametrize("name, message", [
+    ("empty.txt", "empty waveform"),
+    ("garbled.txt", "fields"),
+    ("flat.txt", "rising crossings"),
+    ("no_such_file.txt", "cannot read"),
+])
+def test_bad_waveforms_fail_with_harmonics(name, message):
+    result = subprocess.run([sys.executable, "-m", "model.measure", str(CASES / name), "--vdd", "1.8",
+                             "--harmonics", "10"], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert message in result.stderr

@@ -31,6 +31,25 @@ def oscillator(amplitude, frequency=10e3, supply=-5e-6, stop=STOP):
     return rows
 
 
+def distorted(name, levels, frequency=9.67e3, step=1e-6, stop=STOP):
+    """A settled sine at frequency with harmonics at the given dBc, a 200 kHz ripple and the usual columns."""
+    amplitude = 0.25
+    phases = {2: 0.7, 3: 2.1, 4: 1.3, 5: 0.4}
+    rows = []
+    for index in range(int(round(stop / step)) + 1):
+        t = index * step
+        value = 0.9
+        if t >= ENABLE_ON:
+            phase = 2 * math.pi * frequency * (t - ENABLE_ON)
+            value += amplitude * math.sin(phase)
+            for number, level in levels.items():
+                value += amplitude * 10 ** (level / 20) * math.sin(number * phase + phases[number])
+            # clock feedthrough at -60 dBc, not a harmonic of the fundamental
+            value += amplitude * 1e-3 * math.sin(2 * math.pi * 200e3 * t)
+        rows.append((t, value, enable(t), -5e-6))
+    write(name, rows)
+
+
 def main():
     # growing envelope, 0.25 V peak, tau 0.3 ms: within 10 % at tau*ln(10) = 0.691 ms
     write("sine_growing.txt", oscillator(lambda x: 0.25 * (1 - math.exp(-x / 0.3e-3))))
@@ -55,6 +74,12 @@ def main():
 
     # no oscillation: flat output after enable
     write("flat.txt", oscillator(lambda x: 0.0))
+
+    # harmonics of a compressed sine: h2 -30 dBc and h3 -40 dBc, THD -29.59 dBc
+    distorted("sine_h2_h3.txt", {2: -30.0, 3: -40.0})
+
+    # the same with h2 6 dB lower, to tell a factor of 2 in power
+    distorted("sine_h2_low.txt", {2: -36.0, 3: -40.0})
 
 
 if __name__ == "__main__":
