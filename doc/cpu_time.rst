@@ -115,14 +115,14 @@ one thread. Benches marked "not rerun" keep the figures from commit 258253f.
      - not rerun
      - not rerun
      - 339 (tt)
-     - 2 at tt, up to 4 at slow and fast (2.5 ms each, at most two side by side)
+     - 2 at tt, up to 5 at slow and fast (2.5 ms each), the candidates and their corner runs side by side
      - 30
    * - drift
      - about 880 (its three runs)
      -
      -
      - about 500
-     - 3 (2.5 ms each, at most two side by side)
+     - 3 (2.5 ms each, side by side)
      - 25
    * - powerdown
      - 18
@@ -187,12 +187,51 @@ bench's own code on the trim bench's netlist: 492 s at 0 C, 166 s at 27 C (the t
 the trim run at code 8 and 1295 s at code 9, against 166 s and 170 s now. ``osc`` at tt took 584 s at commit
 db11fdb with the old settings, against 123 s for the ngspice run alone with the new ones on the same netlist.
 ``make sim`` on a fresh clone of commit 2f8498f took 1006 s of CPU and 1020 s of wall time with the old ``osc``,
-and 208 s and 209 s with the new one, the controller and the ladder's layout built first.
+and 208 s and 209 s with the new one, the controller and the ladder's layout built first. On a fresh clone of
+commit 3119f2d, with an empty HOME, ``make sim`` took 190 s of CPU and 191 s of wall time.
 
 The ``minutes`` of each bench is its time-out for one run. It is set at three to five times the longest wall time
 above, because a whole ``signoff run`` shares the cores between benches and mismatch samples, and the 0 C runs of
 trim and drift are the slowest.
 
-The whole ``signoff run signoff/hound.toml`` has not been rerun with these changes. The last recorded one (``.ci/run``
-on a clean clone of commit 70a9e13, 8 cores) took 2412 s of wall time and 15745 s (262 minutes) of CPU, with
-``osc`` at 6 ms and trtol 1.
+The whole CI run
+----------------
+
+``.ci/run`` on a clean clone of commit 3119f2d, with an empty HOME, on the 8-core development machine, with a few
+AC runs of under a minute beside it, took 958 s of wall time and 6924 s (115 minutes) of CPU, user plus system time
+from ``/usr/bin/time``, with the unit tests, the controller's builds, the ladder's layout and both configurations
+in it. The spec check of ``signoff/hound.toml`` took 941 s and ``signoff/ladder.toml`` well under a minute. The
+first cut's run on commit 70a9e13 took 2412 s and 262 minutes of CPU.
+
+The wall time of each bench in that run is read from its run folders (first file written to last), so it includes
+the time that a run shared the cores with the others. signoff runs eight simulations at a time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Longest run folder (s)
+   * - trim
+     - 3 corners, each code 8 and then its candidates (and their corner runs) side by side
+     - 771 (slow)
+   * - osc
+     - 3 corners and 8 mismatch samples at tt
+     - 499 (a tt sample)
+   * - drift
+     - 1 (tt), three runs side by side
+     - 315
+   * - startup
+     - 3
+     - 42
+   * - powerdown
+     - 1 (fast)
+     - 27
+   * - loopgain
+     - 3
+     - 5
+   * - loop, pair, chain (20 samples at 3 corners), logic
+     - 3, 3, 60, 1
+     - 2 or less
+
+``trim`` sets the length of the run: its second round of runs can only start once code 8 has been measured.

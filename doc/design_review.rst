@@ -136,3 +136,109 @@ shows it, one block or loop at one corner, before anything was changed.
        ``drift``), so the distributed capacitance is in every figure. ``loop`` prints ``stage_phase_deg``, the
        stage's own phase at 10 kHz (4.6 degrees of lag at tt). The estimate of the sidewall value itself is
        checked only after extraction, which is not built yet.
+
+Third review
+------------
+
+The first cut was reviewed again once it met every built row on its schematics (R10 to R14), and the revised plan
+after it (R15 to R19). Each case below has its run. Unless a row names another, figures are from ``signoff sim`` with
+``--samples 0`` on the circuit of commit 3119f2d, with hound_ladder extracted from its drawn layout; the mismatch
+figures, ``trim``, ``drift`` and the CI time are from the whole CI run that ``README.md`` names. R17 (the model) and
+R18 (a gap in the clock) are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R10
+     - Eight mismatch samples at tt spread 7.1 % sigma at code 8, set by four small mirror stages between the
+       reference's PMOS mirror and the pair tails, and code 8 sat 9.04 kHz on slow process.
+     - high
+     - One mirror stage a side. The reference's PMOS units are 30/12 (360 um2), and its vbn leg feeds a diode of
+       24 units of 2/8 inside hound_ladder, of which each tail is 32 + code units with the trim groups switched in
+       their drains. The ladder capacitors are 31 um squares, which puts code 8 at 27 C and 1.8 V evenly about
+       10 kHz on slow and fast process (``trim`` prints ``f_code8_hz``).
+     - ``chain``, a DC bench of the reference's mirror, its vbn leg and the ladder, prints ``ratio`` (the tails'
+       mean against I_PTAT); row ``bias_chain_mismatch`` (sigma/mean over 20 samples at every corner, at most
+       2 %): 0.90 % at tt, 0.97 % at slow, 0.84 % at fast. ``function_mismatch`` on ``osc``: the eight samples
+       span 9.62 to 10.34 kHz, a sigma of 2.3 % about 9.95 kHz, against the 2 % goal. ``trim`` at 27 C and 1.8 V:
+       10.00 kHz at tt, 9.48 kHz on slow and 10.64 kHz on fast process. ``trim_reach`` waits for the model.
+   * - R11
+     - The loop's 180 degree frequency moved about 3.5 % and I_PTAT about 1.5 % over the supply range, because the
+       master, turn-around, tails and reference legs had drains that followed vdd or vdd/2.
+     - medium
+     - Every PMOS leg of the reference has a pfet_01v8_lvt cascode with its gate on pgate, and the ladder's diode
+       and each tail an nfet_01v8_lvt cascode with its gate on vbn, leaving the units about 0.1 V of drain (93 to
+       104 mV, tail node 347 mV or more at slow). The op-amp's mirror load and output device are low-threshold, so
+       its input pair keeps its drain at 1.62 V.
+     - ``loopgain`` prints ``f180_supply_pct`` (code 8 at 1.62 and 1.98 V against 1.8 V, I_PTAT held): 0.47 % at
+       tt, 0.55 % at slow, 0.40 % at fast, row ``loop_f180_supply`` (at most 1 %). ``startup`` prints
+       ``iptat_supply_pct``: 0.070 %, 0.041 % and 0.060 %, row ``iptat_supply`` (at most 1 %). The 0.5 % goals
+       are stretch rows; ``doc/crossings.rst`` lists where they are missed.
+   * - R12
+     - The pairs were 8/2 at 0.75 I_PTAT against the reference's 10/4 at I_PTAT, so n did not track.
+     - medium
+     - Each pair side is two fingers of 4.165/4, the reference's unit at its current density for the 0.833 x
+       I_PTAT that each side carries at code 8.
+     - ``drift`` at tt: 70 ppm/C, against 440 ppm/C on the first cut. The slope-factor probe as a block bench
+       comes with the model.
+   * - R13
+     - The loop's small-signal gain at 180 degrees spread 1.11 to 1.40, so the excess gain is absorbed by heavy
+       compression, which pulls the frequency 34 to 38 % and gives about -28 dBc of THD.
+     - medium
+     - Partly done. The spread is set by the stage's lag. The op-amp's closed-loop bandwidth alone gives about
+       8 degrees at 10 kHz (57 x 10 kHz against 4.4 MHz, an estimate), growing with the code's frequency, while
+       the passive terms (Cf's pole against Rf's distributed lead) move with the resistor and capacitor corners.
+       Smaller and larger Cf trade one spread against the other: ``loopgain`` at the three corners on the circuit
+       of commit db11fdb gave a max/min over corners and codes of 1.29, 1.25 and 1.24 for Cf sides of 8, 9.74 and
+       11.5 um. A faster op-amp costs current that the 18 uW goal does not leave (GBW 5.3 MHz cost 0.7 uA and left
+       62.7 degrees through the ladder at slow, for a spread of 1.22). Cf and Rf stay as they were (9.74 um and
+       56 units), so the excess gain was not lowered.
+     - ``loopgain`` at codes 0 and 15 (rows at least 1.10): 1.33 / 1.24 at tt, 1.42 / 1.35 at slow,
+       1.24 / 1.14 at fast. THD at out stays near -28 dBc (-28.1, -27.6 and -29.1 dBc). ``osc`` prints ``thd_dbc`` and ``h2_dbc`` to ``h5_dbc`` from the transistor waveform,
+       measured by ``model.measure.distortion`` (tests in ``tests/test_measure.py``). The pull the model predicts
+       comes with the model.
+   * - R14
+     - CI took 40 minutes and 262 CPU-minutes, osc alone 170 CPU-minutes.
+     - medium
+     - Every whole-circuit deck sets ``xtrtol=7`` (ngspice had cut trtol to 1 for the controller's XSPICE bridges),
+       ``osc`` runs 3 ms, ``trim`` and ``drift`` 2.5 ms, ``trim`` runs its corner runs beside its candidates, and
+       ``make sim`` runs ``osc`` once on nominal devices.
+     - ``doc/cpu_time.rst`` with every bench and the whole CI run: 958 s of wall time and 115 minutes of CPU,
+       against 2412 s and 262 minutes.
+   * - R15
+     - Pairs of two 10/4 units a side put about 95 fF on each node, so the ladder alone would need 33.5.
+     - high
+     - One unit's worth of gate a side (8.33/4 in two fingers, ABBA with dummies), drawn with 38 fF of wiring on
+       n1 and n2 and 15 fF on node3.
+     - ``ladder`` on the schematic, then on the extracted ladder in ``signoff/ladder.toml`` (SIGNOFF PASS):
+       critical gain 30.70 at tt, 31.03 at slow, 30.55 at fast (locked at most 33). ``loopgain`` at fast, code 15:
+       1.14.
+   * - R16
+     - Fast process at 70 C and 1.62 V might add the supply terms to a trimmed error near 7 %.
+     - medium (not held)
+     - None needed.
+     - ``trim`` at ff, 1.62 V, 70 C gives 2.21 % and at ss, 1.98 V, 0 C 1.28 % (``doc/crossings.rst``), both within
+       the 3 % goal, so neither runs in CI.
+   * - R17
+     - A describing-function model of an ideal ladder lands 2 to 3 % low.
+     - high
+     - Not built yet: the model takes the loaded ladder, the pair's admittance phase and every pair's
+       compression.
+     - None yet (pending ``model_agreement``).
+   * - R18
+     - With the clock held low for 100 us while running, the reference collapses and the oscillator restarts
+       without the release hold.
+     - medium
+     - Not built yet: the datasheet's rule that the clock runs while en is high.
+     - None yet.
+   * - R19
+     - The model's runs, reach over 60 samples and the flow would push CI past 30 minutes.
+     - medium
+     - As R14. Reach and the model come with the model.
+     - The whole CI run in ``doc/cpu_time.rst`` (958 s). The model's runs, reach and the flow are not in it yet.
