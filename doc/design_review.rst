@@ -217,8 +217,9 @@ R18 (a gap in the clock) are not built yet.
      - One unit's worth of gate a side (8.33/4 in two fingers, ABBA with dummies), drawn with 38 fF of wiring on
        n1 and n2 and 15 fF on node3.
      - ``ladder`` on the schematic, then on the extracted ladder in ``signoff/ladder.toml`` (SIGNOFF PASS):
-       critical gain 30.70 at tt, 31.03 at slow, 30.55 at fast (locked at most 33). ``loopgain`` at fast, code 15:
-       1.14.
+       critical gain 30.70 at tt, 31.03 at slow, 30.55 at fast (locked at most 33), against 30.3 at tt on the first
+       cut's schematic with its estimated wire loads. At 0.033 a femtofarad on every node that is about 12 fF a node
+       more, within the 50 fF budget. ``loopgain`` at fast, code 15: 1.14.
    * - R16
      - Fast process at 70 C and 1.62 V might add the supply terms to a trimmed error near 7 %.
      - medium (not held)

@@ -54,8 +54,8 @@ picture is rendered from the built layout by `make plot-layout` (`scripts/plot_l
 
 ![Output at tt, code 8](doc/osc_tt.png)
 
-The output plot is made by `python3 scripts/plot_osc.py` from the waveform of an `osc` run at tt (it needs
-matplotlib); it shows the first cut's waveform and has not been redrawn.
+The output plot is made by `python3 scripts/plot_osc.py` (it needs matplotlib) from the waveform of `osc` at tt
+in the CI run of commit 3119f2d.
 
 | Figure | Limit | tt | slow | fast | Bench | Ladder |
 |---|---|---|---|---|---|---|
