@@ -197,8 +197,13 @@ R18 (a gap in the clock) are not built yet.
        Smaller and larger Cf trade one spread against the other: ``loopgain`` at the three corners on the circuit
        of commit db11fdb gave a max/min over corners and codes of 1.29, 1.25 and 1.24 for Cf sides of 8, 9.74 and
        11.5 um. A faster op-amp costs current that the 18 uW goal does not leave (GBW 5.3 MHz cost 0.7 uA and left
-       62.7 degrees through the ladder at slow, for a spread of 1.22). Cf and Rf stay as they were (9.74 um and
-       56 units), so the excess gain was not lowered.
+       62.7 degrees through the ladder at slow, for a spread of 1.22). Halving the main follower's current to pay
+       for a 6.5 MHz op-amp took the spread over codes out (1.42 and 1.39 at tt for codes 0 and 15) but left the
+       spread over corners at 1.18 to 1.23, and the stage's margin at slow fell to 35 to 53 degrees. Most of the
+       corner spread is passive: on the circuit of commit 3119f2d, at code 0 the ladder's transfer at the loop's
+       180 degree point differs by 8.3 % and the stage's gain by 4.7 % between slow and fast, with 2.7 degrees
+       less lag at slow, where Rf's distributed lead grows with the resistor and capacitor corners. Cf and Rf
+       stay as they were (9.74 um and 56 units), so the excess gain was not lowered.
      - ``loopgain`` at codes 0 and 15 (rows at least 1.10): 1.33 / 1.24 at tt, 1.42 / 1.35 at slow,
        1.24 / 1.14 at fast. THD at out stays near -28 dBc (-28.1, -27.6 and -29.1 dBc). ``osc`` prints ``thd_dbc`` and ``h2_dbc`` to ``h5_dbc`` from the transistor waveform,
        measured by ``model.measure.distortion`` (tests in ``tests/test_measure.py``). The pull the model predicts
