@@ -157,7 +157,8 @@ A faster op-amp lost its margin at slow
   Seen: with the main follower at half its current and the op-amp at 1.5 times, ``loop`` gave 6.5 MHz of GBW
   and ``loopgain`` almost the same gain at codes 0 and 15, but at slow the stage's margin fell to 47 to 53
   degrees and to 35 degrees with a larger Cf, under the 60 degree row.
-  Cause: at slow, Rf's distributed capacitance against Cf puts the stage's crossing near the notch of its loop
-  gain, and a wider bandwidth moves the crossing into it.
+  Cause: not analysed further. The stage's loop gain has a notch where Rf's distributed capacitance meets Cf
+  (the loop bench's note on three crossings), and the likely cause is that the wider bandwidth moved a crossing
+  near it.
   Fix: none kept. The op-amp and follower stay at their currents, and the loop gain's spread over corners stays
   (design review R13).
