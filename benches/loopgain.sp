@@ -38,6 +38,10 @@ let codes[3] = 15
 let result = vector(4)
 let f180 = vector(4)
 let fsupply = vector(3)
+let supplies = vector(3)
+let supplies[0] = 1.62
+let supplies[1] = 1.8
+let supplies[2] = 1.98
 let k = 0
 while k < 4
   let c = codes[k]
@@ -72,24 +76,17 @@ echo "step_code15_law_pct = $&l15"
 
 * supply: the 180 degree frequency at code 8 at 1.62 and 1.98 V against 1.8 V, I_PTAT held by the stand-in
 alterparam code=8
-alterparam vdd=1.8
-reset
-ac dec 200 2k 50k
-let ph = 180/pi*cph(v(dout)/v(drive))
-meas ac fz when ph=0
-let fsupply[1] = fz
-alterparam vdd=1.62
-reset
-ac dec 200 2k 50k
-let ph = 180/pi*cph(v(dout)/v(drive))
-meas ac fz when ph=0
-let fsupply[0] = fz
-alterparam vdd=1.98
-reset
-ac dec 200 2k 50k
-let ph = 180/pi*cph(v(dout)/v(drive))
-meas ac fz when ph=0
-let fsupply[2] = fz
+let k = 0
+while k < 3
+  let supply = supplies[k]
+  alterparam vdd=$&supply
+  reset
+  ac dec 200 2k 50k
+  let ph = 180/pi*cph(v(dout)/v(drive))
+  meas ac fz when ph=0
+  let fsupply[k] = fz
+  let k = k + 1
+end
 let dlow = 100*abs(fsupply[0]/fsupply[1] - 1)
 let dhigh = 100*abs(fsupply[2]/fsupply[1] - 1)
 let dworst = dlow

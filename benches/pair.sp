@@ -8,7 +8,8 @@ Cvref vref 0 10p
 
 * vbn as in the ladder: the reference's I_PTAT (stand-in, benches/standin_bias.inc) into a copy of the
 * ladder's diode, 24 units under their cascode; each pair's tail is the ladder's at code 8
-Biptat vdd vbn I=22.07n*(temper+273.15)/300.15*sw_cap_mim_ca/2.0e-15*((26+sw_cap_mim_dw*1e6)/26.15)^2
+Vss vss 0 0
+.include benches/standin_bias.inc
 XDc vbn vbn dio 0 sky130_fd_pr__nfet_01v8_lvt w=30 l=1 as=8.7 ad=8.7 ps=60.58 pd=60.58
 XD1 dio vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XD2 dio vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58

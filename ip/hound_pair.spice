@@ -11,7 +11,7 @@ XMa2 da vref tail tail sky130_fd_pr__nfet_01v8 w=4.165 l=4 as=1.2078 ad=1.2078 p
 XMb1 out fb tail tail sky130_fd_pr__nfet_01v8 w=4.165 l=4 as=1.2078 ad=1.2078 ps=8.91 pd=8.91
 XMb2 out fb tail tail sky130_fd_pr__nfet_01v8 w=4.165 l=4 as=1.2078 ad=1.2078 ps=8.91 pd=8.91
 * mirror load, two fingers a side
-* W/L 4/4 keeps the mirror pole near 1 MHz at 11 nA
+* W/L 4/4 a side keeps the mirror pole well above the pair loop's crossover near 70 kHz
 XMla1 da da vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMla2 da da vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMlb1 out da vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58

@@ -85,7 +85,7 @@ Cwtail tail vss 5f
 
 def write_pair():
     lines = pair_lines("M", "out", "fb", "tail", "da")
-    body = lines[:4] + ["* mirror load, two fingers a side", "* W/L 4/4 keeps the mirror pole near 1 MHz at 11 nA"] + \
+    body = lines[:4] + ["* mirror load, two fingers a side", "* W/L 4/4 a side keeps the mirror pole well above the pair loop's crossover near 70 kHz"] + \
         lines[4:] + ["* tail as the ladder's at code 8, unswitched"] + tail_lines("Mt", "tail", switched=False)
     (ROOT / "ip" / "hound_pair.spice").write_text(PAIR_HEAD + "\n".join(body) + "\n" + PAIR_TAIL)
 
@@ -138,6 +138,3 @@ def write_ladder():
 if __name__ == "__main__":
     write_pair()
     write_ladder()
-# chain frozen
-# chain changed: pair fingers w=4.165 (was 3.75), each side 8.33/4 at 0.833 x I_PTAT with K = 24
-# chain changed: port run removed from hound_ladder (nothing inside uses it): ports vdd vss drive node3 vref vbn trim0 trim1 trim2 trim3
