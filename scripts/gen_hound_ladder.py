@@ -1,7 +1,7 @@
-"""Writes ip/hound_ladder.spice and ip/hound_pair.spice (python3 scripts/gen_hound_ladder.py).
+"""Writes ip/hound_ladder.spice, ip/hound_pair.spice and benches/ladder_diode.inc (python3 scripts/gen_hound_ladder.py).
 
 The ladder is one flat leaf cell, so its three pairs are typed out in it; hound_pair carries the same
-devices for the pair bench.
+devices for the pair bench, and ladder_diode.inc the ladder's vbn diode.
 """
 
 from pathlib import Path
@@ -107,11 +107,22 @@ CHAIN_NOTE = """
 """
 
 
+def diode_lines():
+    return [mos("Dc", "vbn", "vbn", "dio", "vss", "nfet_01v8_lvt", DIODE_CASCODE_W, CASCODE_L)] + \
+        [unit(f"D{index}", "dio") for index in range(1, DIODE_UNITS + 1)]
+
+
 def chain_lines():
-    lines = [CHAIN_NOTE.strip("\n"), "* diode, 24 units under its cascode"]
-    lines.append(mos("Dc", "vbn", "vbn", "dio", "vss", "nfet_01v8_lvt", DIODE_CASCODE_W, CASCODE_L))
-    lines += [unit(f"D{index}", "dio") for index in range(1, DIODE_UNITS + 1)]
-    return lines
+    return [CHAIN_NOTE.strip("\n"), "* diode, 24 units under its cascode"] + diode_lines()
+
+
+DIODE_HEAD = """* The ladder's vbn diode, 24 units under their cascode, as typed into hound_ladder, for benches that
+* bias a pair without the ladder. Typed out by scripts/gen_hound_ladder.py; edit the script, not this file.
+"""
+
+
+def write_diode():
+    (ROOT / "benches" / "ladder_diode.inc").write_text(DIODE_HEAD + "\n".join(diode_lines()) + "\n")
 
 
 LADDER_TAIL = """.ends hound_ladder
@@ -138,3 +149,4 @@ def write_ladder():
 if __name__ == "__main__":
     write_pair()
     write_ladder()
+    write_diode()
