@@ -406,11 +406,6 @@ foreach devices $chain_rows {
         }
     }
 }
-foreach net {trim0 trim1 trim2 trim3} {
-    if {$net ni $chain_nets} {
-        lappend chain_nets $net
-    }
-}
 set chain_x0 2.0
 set chain_column [dict create]
 set offset 0
