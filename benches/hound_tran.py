@@ -83,12 +83,8 @@ def header_at(header, temp, vdd, path):
     return path
 
 
-def run(name, code, temp, vdd, stop="2.5m", window=0.5e-3):
-    """Run the whole circuit from enable and return (frequency, swing) over the last window.
-
-    At 2.5 ms the frequency over the last 0.5 ms lies within 0.01 % of a 6 ms run's last millisecond
-    at tt and slow, which is all that trim and drift read.
-    """
+def simulate(name, code, temp, vdd, stop="2.5m"):
+    """Run the whole circuit from enable; returns the time and v(out) columns of its waveform."""
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
     if not CONTROLLER.exists():
@@ -107,12 +103,23 @@ def run(name, code, temp, vdd, stop="2.5m", window=0.5e-3):
     text = log.read_text()
     if result.returncode != 0 or re.search(r"^Error|fatal", text, flags=re.M | re.I):
         raise RunError(f"ngspice failed on {deck}, see {log}")
-
     try:
         time, columns = measure.read_wrdata(folder / f"{name}.txt", ["v(out)"])
+    except measure.MeasureError as error:
+        raise RunError(f"{name}: {error}") from error
+    return time, columns["v(out)"]
+
+
+def run(name, code, temp, vdd, stop="2.5m", window=0.5e-3):
+    """Run the whole circuit from enable and return (frequency, swing) over the last window.
+
+    At 2.5 ms the frequency over the last 0.5 ms lies within 0.01 % of a 6 ms run's last millisecond
+    at tt and slow, which is all that trim and drift read.
+    """
+    time, out = simulate(name, code, temp, vdd, stop)
+    try:
         start = time[-1] - window
-        return (measure.frequency(time, columns["v(out)"], start),
-                measure.swing(time, columns["v(out)"], start))
+        return measure.frequency(time, out, start), measure.swing(time, out, start)
     except measure.MeasureError as error:
         raise RunError(f"{name}: {error}") from error
 

@@ -1,0 +1,118 @@
+"""model bench: the block benches at the corner, the model, and one transistor run at code 8."""
+
+import math
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import hound_tran
+from hound_tran import RunError, environment
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import measure, noise  # noqa: E402
+from model.blocks import MIDSCALE, Model, run_bench  # noqa: E402
+from model.ladder import ModelError, critical  # noqa: E402
+from model.transient import LadderTransient  # noqa: E402
+
+BLOCKS = ["ref_short", "pair_iv", "chain", "ladder", "stage", "loopgain"]
+
+# release comes 2 synchroniser clocks and N1 = 128 counted clocks after en (rtl/hound_ctrl.sv)
+RELEASE_CLOCKS = 2 + 128
+CLOCK_HZ = 200e3
+
+# transistor run: long enough for the swing to settle, and its last 0.5 ms for frequency and THD
+TRANSISTOR_STOP = "2.5m"
+TRANSISTOR_WINDOW = 0.5e-3
+MODEL_STOP = 3e-3
+MODEL_WINDOW = 1e-3
+
+
+def error_pct(value, reference):
+    return 100 * abs(value / reference - 1)
+
+
+def main():
+    try:
+        env = environment()
+        folder, header, netlist = env["SIGNOFF_DIR"], env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
+        vdd = float(env["SIGNOFF_VDD"])
+
+        # the transistor run beside the block benches, which run one after another
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            transistor = pool.submit(hound_tran.simulate, "model_code8", MIDSCALE, env["SIGNOFF_TEMP"],
+                                     env["SIGNOFF_VDD"], TRANSISTOR_STOP)
+            try:
+                benches = {name: run_bench(name, folder, header, netlist) for name in BLOCKS}
+            finally:
+                time, out = transistor.result()
+        model = Model(benches)
+        first = model.loop(MIDSCALE).steady_state()[0]
+        operating = model.refine(lambda parameters: run_bench("ladder", folder, header, netlist, "_operating",
+                                                               parameters))
+
+        # small signals against the AC benches, on their stand-in bias (design review R17)
+        f180, gain = critical(model.ladder)
+        checks = {"critical_gain": (gain, benches["ladder"]["critical_gain"]),
+                  "f180_khz": (f180 / 1e3, benches["ladder"]["f180_khz"])}
+        for code in (0, 15):
+            frequency, loop_gain = model.loop(code, bias="standin").small_signal()
+            checks[f"gain_code{code}"] = (loop_gain, benches["loopgain"][f"gain_code{code}"])
+            checks[f"f180_code{code}_khz"] = (frequency / 1e3, benches["loopgain"][f"f180_code{code}_khz"])
+
+        # large signals at code 8 on the reference's I_PTAT
+        loop = model.loop(MIDSCALE)
+        f_small, gain_small = loop.small_signal()
+        frequency, amplitude = loop.steady_state()
+        out_gain = benches["stage"]["out_gain"]
+        transient = LadderTransient(loop.ladder, model.stage, model.pair_vs, frequency, vdd)
+        times, drive = transient.release(-vdd / 2, MODEL_STOP, frequency)
+        start = times[-1] - MODEL_WINDOW
+        thd, levels = measure.distortion(times, drive, start)
+        f_time = measure.frequency(times, drive, start)
+        wakeup = RELEASE_CLOCKS / CLOCK_HZ + measure.wakeup(times, drive, 0.0)
+        estimate = noise.estimate(loop, frequency, amplitude, folder, header, netlist)
+
+        start = time[-1] - TRANSISTOR_WINDOW
+        f_transistor = measure.frequency(time, out, start)
+        swing_transistor = measure.swing(time, out, start)
+        thd_transistor, _ = measure.distortion(time, out, start)
+    except (RunError, ModelError, measure.MeasureError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    figures = []
+    for name, (value, bench) in checks.items():
+        stem = name.removesuffix("_khz")
+        figures += [(name, value), (f"{name}_bench", bench), (f"{stem}_error_pct", error_pct(value, bench))]
+    figures += [
+        ("iptat_na", benches["ref_short"]["iptat_na"]),
+        ("pair_vs_mv", benches["pair_iv"]["vs_mv"]),
+        ("f_small_hz", f_small),
+        ("gain_small", gain_small),
+        ("freq_hz", frequency),
+        ("pull_pct", 100 * (frequency / f_small - 1)),
+        ("freq_first_pass_hz", first),
+        ("third_harmonic_pct", 100 * operating["ls_third"] / operating["ls_amp"]),
+        ("drive_amplitude_mv", 1e3 * amplitude),
+        ("swing_mvpp", 2e3 * amplitude * out_gain),
+        ("f_time_hz", f_time),
+        ("thd_dbc", thd),
+        ("h2_dbc", levels[2]),
+        ("h3_dbc", levels[3]),
+        ("wakeup_ms", 1e3 * wakeup),
+        ("f_transistor_hz", f_transistor),
+        ("swing_transistor_mvpp", 1e3 * swing_transistor),
+        ("thd_transistor_dbc", thd_transistor),
+        ("freq_error_pct", error_pct(frequency, f_transistor)),
+    ]
+    figures += list(estimate.items())
+    for name, value in figures:
+        if not math.isfinite(value):
+            print(f"model: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

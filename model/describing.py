@@ -1,0 +1,23 @@
+"""Describing function of the pseudo-resistor's tanh curve, i = I_sat tanh(v / V_s)."""
+
+import numpy as np
+
+# Trapezoidal sum over one period; for a periodic smooth integrand it converges geometrically.
+POINTS = 512
+_theta = np.linspace(0, 2 * np.pi, POINTS, endpoint=False)
+_sin = np.sin(_theta)
+
+
+def tanh_gain(amplitude):
+    """Fundamental of tanh(a sin theta) over its small-signal slope times a, for a = amplitude / V_s.
+
+    The pair's conductance at amplitude A is G0 times this, where G0 = I_sat / V_s.
+    """
+    a = np.asarray(amplitude, dtype=float)
+    if np.any(a < 0) or not np.all(np.isfinite(a)):
+        raise ValueError(f"amplitude over V_s must be finite and not negative, got {amplitude}")
+    small = a < 1e-6
+    safe = np.where(small, 1.0, a)
+    fundamental = 2 * np.mean(np.tanh(safe[..., None] * _sin) * _sin, axis=-1)
+    gain = np.where(small, 1.0, fundamental / safe)
+    return float(gain) if np.ndim(gain) == 0 else gain
