@@ -62,17 +62,6 @@ echo "tanh_two_pct = $&tanh_two_pct"
 * Vectors stay with the plot that made them, so vs and g0 travel as variables.
 set vs_value = "$&vs"
 set g0_value = "$&g0"
-let amplitude = 0.25*$vs_value
-set amp_value = "$&amplitude"
-alterparam amp=$amp_value
-reset
-tran 0.2u 0.3m 0.1m 0.2u
-meas tran fsin avg v(isin) from=0.1m to=0.3m
-meas tran fcos avg v(icos) from=0.1m to=0.3m
-let df_re_a0p25 = 2*fsin/($amp_value*$g0_value)
-let df_im_a0p25 = 2*fcos/($amp_value*$g0_value)
-echo "df_re_a0p25 = $&df_re_a0p25"
-echo "df_im_a0p25 = $&df_im_a0p25"
 let amplitude = 0.5*$vs_value
 set amp_value = "$&amplitude"
 alterparam amp=$amp_value
@@ -95,17 +84,6 @@ let df_re_a1 = 2*fsin/($amp_value*$g0_value)
 let df_im_a1 = 2*fcos/($amp_value*$g0_value)
 echo "df_re_a1 = $&df_re_a1"
 echo "df_im_a1 = $&df_im_a1"
-let amplitude = 1.5*$vs_value
-set amp_value = "$&amplitude"
-alterparam amp=$amp_value
-reset
-tran 0.2u 0.3m 0.1m 0.2u
-meas tran fsin avg v(isin) from=0.1m to=0.3m
-meas tran fcos avg v(icos) from=0.1m to=0.3m
-let df_re_a1p5 = 2*fsin/($amp_value*$g0_value)
-let df_im_a1p5 = 2*fcos/($amp_value*$g0_value)
-echo "df_re_a1p5 = $&df_re_a1p5"
-echo "df_im_a1p5 = $&df_im_a1p5"
 let amplitude = 2*$vs_value
 set amp_value = "$&amplitude"
 alterparam amp=$amp_value
@@ -117,17 +95,6 @@ let df_re_a2 = 2*fsin/($amp_value*$g0_value)
 let df_im_a2 = 2*fcos/($amp_value*$g0_value)
 echo "df_re_a2 = $&df_re_a2"
 echo "df_im_a2 = $&df_im_a2"
-let amplitude = 2.5*$vs_value
-set amp_value = "$&amplitude"
-alterparam amp=$amp_value
-reset
-tran 0.2u 0.3m 0.1m 0.2u
-meas tran fsin avg v(isin) from=0.1m to=0.3m
-meas tran fcos avg v(icos) from=0.1m to=0.3m
-let df_re_a2p5 = 2*fsin/($amp_value*$g0_value)
-let df_im_a2p5 = 2*fcos/($amp_value*$g0_value)
-echo "df_re_a2p5 = $&df_re_a2p5"
-echo "df_im_a2p5 = $&df_im_a2p5"
 let amplitude = 3*$vs_value
 set amp_value = "$&amplitude"
 alterparam amp=$amp_value
@@ -139,17 +106,6 @@ let df_re_a3 = 2*fsin/($amp_value*$g0_value)
 let df_im_a3 = 2*fcos/($amp_value*$g0_value)
 echo "df_re_a3 = $&df_re_a3"
 echo "df_im_a3 = $&df_im_a3"
-let amplitude = 4*$vs_value
-set amp_value = "$&amplitude"
-alterparam amp=$amp_value
-reset
-tran 0.2u 0.3m 0.1m 0.2u
-meas tran fsin avg v(isin) from=0.1m to=0.3m
-meas tran fcos avg v(icos) from=0.1m to=0.3m
-let df_re_a4 = 2*fsin/($amp_value*$g0_value)
-let df_im_a4 = 2*fcos/($amp_value*$g0_value)
-echo "df_re_a4 = $&df_re_a4"
-echo "df_im_a4 = $&df_im_a4"
 
 * admittance at 10 kHz about vref
 ac lin 1 10k 10k

@@ -3,7 +3,7 @@
 import numpy as np
 
 # Trapezoidal sum over one period; for a periodic smooth integrand it converges geometrically.
-POINTS = 512
+POINTS = 256
 _theta = np.linspace(0, 2 * np.pi, POINTS, endpoint=False)
 _sin = np.sin(_theta)
 
@@ -21,3 +21,16 @@ def tanh_gain(amplitude):
     fundamental = 2 * np.mean(np.tanh(safe[..., None] * _sin) * _sin, axis=-1)
     gain = np.where(small, 1.0, fundamental / safe)
     return float(gain) if np.ndim(gain) == 0 else gain
+
+
+# tanh_gain on a fine grid, for the model's inner loops; linear interpolation is within 1e-6 of it
+_grid = np.linspace(0, 50, 20001)
+_table = tanh_gain(_grid)
+
+
+def tanh_gain_table(amplitude):
+    a = np.asarray(amplitude, dtype=float)
+    inside = a <= _grid[-1]
+    if np.all(inside):
+        return np.interp(a, _grid, _table)
+    return np.where(inside, np.interp(np.minimum(a, _grid[-1]), _grid, _table), tanh_gain(np.maximum(a, 1e-6)))

@@ -107,13 +107,22 @@ class Ladder:
 
     def phasors(self, omega, compression=(1.0, 1.0, 1.0)):
         """Node voltages against drive at omega, each pair's admittance multiplied by its compression."""
-        pair = self.pair_admittances(omega, compression)
+        p1, p2, p3 = self.pair_admittances(omega, compression)
         c = self.capacitance
         k = self.pickup(omega, compression)
-        matrix = np.array([[2 + c[0] + pair[0] * (1 - k), -1, 0],
-                           [-1 - pair[1] * k, 2 + c[1] + pair[1], -1],
-                           [-pair[2] * k, -1, 1 + c[2] + pair[2]]], dtype=complex)
-        return np.linalg.solve(matrix, np.array([1, 0, 0], dtype=complex))
+        # rows of node 1, 2 and 3; the pick-up puts node 1 into every row
+        a11, a12 = 2 + c[0] + p1 * (1 - k), -1
+        a21, a22, a23 = -1 - p2 * k, 2 + c[1] + p2, -1
+        a31, a32, a33 = -p3 * k, -1, 1 + c[2] + p3
+        # Cramer's rule on the right-hand side (1, 0, 0)
+        minor = a22 * a33 - a23 * a32
+        determinant = a11 * minor - a12 * (a21 * a33 - a23 * a31)
+        if determinant == 0:
+            raise ModelError("the ladder's node equations are singular")
+        x1 = minor / determinant
+        x2 = -(a21 * a33 - a23 * a31) / determinant
+        x3 = (a21 * a32 - a22 * a31) / determinant
+        return np.array([x1, x2, x3])
 
     def pair_voltages(self, omega, compression=(1.0, 1.0, 1.0)):
         """Each pair's differential voltage, node less vref, against drive."""

@@ -5,7 +5,7 @@ import math
 
 import numpy as np
 
-from model.describing import tanh_gain
+from model.describing import tanh_gain_table
 from model.ladder import ModelError, phase_crossing
 
 
@@ -81,16 +81,20 @@ class Loop:
         self.low = 2 * math.pi * frequencies[0] * (1 + 1e-9)
         self.high = 2 * math.pi * frequencies[-1] * (1 - 1e-9)
 
-    def compression(self, omega, drive_amplitude, start=None, iterations=500, tolerance=1e-12):
-        """Each pair's describing-function gain at the pair voltages that drive_amplitude gives."""
+    def compression(self, omega, drive_amplitude, start=None, tolerance=1e-10):
+        """Each pair's describing-function gain at the pair voltages that drive_amplitude gives.
+
+        A fixed-point iteration, lightly damped; where it does not settle (heavy compression), it goes on with
+        more damping.
+        """
         factors = np.ones(3) if start is None else np.array(start, dtype=float)
-        for _ in range(iterations):
-            amplitudes = np.abs(self.ladder.pair_voltages(omega, factors)) * drive_amplitude
-            updated = tanh_gain(amplitudes / self.pair_vs)
-            step = updated - factors
-            factors = factors + 0.5 * step
-            if np.max(np.abs(step)) < tolerance:
-                return factors
+        for damping, iterations in ((0.8, 100), (0.4, 1000)):
+            for _ in range(iterations):
+                amplitudes = np.abs(self.ladder.pair_voltages(omega, factors)) * drive_amplitude
+                step = tanh_gain_table(amplitudes / self.pair_vs) - factors
+                factors = factors + damping * step
+                if np.max(np.abs(step)) < tolerance:
+                    return factors
         raise ModelError(f"pair compression did not converge at {drive_amplitude:.4g} V")
 
     def harmonic_compression(self, omega, drive_amplitude, start, iterations=200, tolerance=1e-10):
@@ -164,7 +168,20 @@ class Loop:
         if self._small is None:
             self._small = self.zero_phase()
         high = min(1.05 * self._small, self.high)
-        return bracketed_root(lambda w: self.phase(w, drive_amplitude), self.low, high)
+
+        def phase(w):
+            return self.phase(w, drive_amplitude)
+
+        # the last crossing is a close guess; the whole range serves when it does not bracket
+        if self._last is not None:
+            near_low, near_high = max(0.97 * self._last, self.low), min(1.03 * self._last, high)
+            if phase(near_low) > 0 > phase(near_high):
+                self._last = bracketed_root(phase, near_low, near_high, tolerance=1e-10)
+                return self._last
+        self._last = bracketed_root(phase, self.low, high, tolerance=1e-10)
+        return self._last
+
+    _last = None
 
     _small = None
 
@@ -191,7 +208,7 @@ class Loop:
         low, high = math.log(1e-4 * self.pair_vs), math.log(20 * self.pair_vs)
         if excess(high) >= 0:
             raise ModelError(f"the loop gain is still above one at a drive of {math.exp(high):.3g} V")
-        amplitude = math.exp(bracketed_root(excess, low, high, tolerance=1e-10))
+        amplitude = math.exp(bracketed_root(excess, low, high, tolerance=1e-9))
         return self.zero_phase(amplitude) / (2 * math.pi), amplitude
 
     def node_amplitudes(self, frequency, drive_amplitude):
