@@ -107,10 +107,10 @@ while k < 3
   let k = k + 1
 end
 
-* large signal at code 8, two whole periods from 0.3 ms
+* large signal at code 8, two whole periods from 0.3 ms; the run covers them down to 5 kHz
 alterparam code=8
 reset
-tran 0.5u 0.5m 0.2m 0.5u
+tran 0.5u 0.7m 0.2m 0.5u
 let window_end = 0.3m + 2/v(nfreq)[0]
 meas tran ls_drive_sin avg v(s_drive) from=0.3m to=$&window_end
 meas tran ls_drive_cos avg v(c_drive) from=0.3m to=$&window_end

@@ -162,3 +162,58 @@ A faster op-amp lost its margin at slow
   near it.
   Fix: none kept. The op-amp and follower stay at their currents, and the loop gain's spread over corners stays
   (design review R13).
+
+The stage bench fed node3's current into vref
+  Seen: the first stage bench drove node3 from vref through its source and gave a gain of 90 at 1 kHz, against
+  the 56 that Rf and Rin set.
+  Cause: the ladder's and follower's current at node3 returned through the divider, so vref and the replica's
+  output moved with node3.
+  Fix: node3 (and later vref too) is driven from a noiseless copy of the divider's level (``Ecopy``).
+
+The model's ladder missed vref's own signal
+  Seen: node admittances taken from the ladder bench's node voltages gave a critical gain of 33.6 at 14.10 kHz
+  against the bench's 30.70 at 14.61 kHz, and two nodes came out with negative shunt capacitance.
+  Cause: vref is not quiet. It follows node 1 at about 0.5 % (0.1 % of drive, 8 % of node3's signal), with the
+  phase of a capacitor, and every pair works against it. The path was not traced; the extracted ladder has 6 fF
+  from tail1, which follows node 1, to vref.
+  Fix: the ladder bench prints vref's phasor. The model takes each pair's current against node less vref, and
+  vref's pick-up as x1 jw tc / (1 + jw tr), fitted at 10 and 15 kHz (the two fits agree within 1 %).
+
+The stage's gain from node3 held the replica's path
+  Seen: the model's loop gain at code 15 came out 8 % above ``loopgain``'s, and 1.4 % at code 0, while the ladder
+  alone agreed within 0.2 %.
+  Cause: with node3 driven and the ladder on drive, vref moved with drive, so the stage's table folded the path
+  vref, replica, op-amp into node3's gain at the bench's own ratio of drive to node3. In the loop that ratio is
+  the ladder's, and ``loopgain`` holds drive apart from the op-amp's output.
+  Fix: the stage bench drives node3 and vref in turn from the quiet copy, with the ladder's input load on drive,
+  and the model's loop gain is S_n x3 + S_r vref. The loop gain then agreed within 0.2 % at tt.
+
+The pair's own phase did not carry over codes
+  Seen: with the lone pair's admittance phase (-0.37 degree at 10 kHz) scaled with its conductance, the model's
+  ladder at codes 0 and 15 missed the bench's 180 degree frequency by about 1 %.
+  Cause: in the ladder the part of each node's susceptance that grows with its tail current is about a fifth of
+  what the lone schematic pair shows, and the tail's conductance grows 0.5 % less than the chain's ratio.
+  Fix: the ladder bench runs at codes 0, 8 and 15. Each node's conductance is interpolated over the chain's ratio
+  and its susceptance split into a fixed part and one proportional to the conductance.
+
+The describing function of the tanh alone missed the large-signal ladder
+  Seen: with every pair compressed by the tanh's describing function, the model ran at 9.63 kHz at tt against
+  the transistors' 10.00 kHz, although the lone pair follows the tanh at 10 kHz within 0.6 % (``pair_iv``).
+  Calibrating the first pair's extra admittance on the ladder driven by a pure 0.5 V sine then gave 10.29 to
+  10.36 kHz, and the loop broken at drive on transistors agreed with that model within 0.2 % in gain and
+  0.1 degree.
+  Cause: in the closed loop drive carries a third harmonic of 3.5 to 3.9 %, and the ladder's fundamental
+  response to it is 2 % higher than to a pure sine (ladder bench, 0.534 V at 10.003 kHz, with and without the
+  loop's third harmonic: node3 0.02243 against 0.02197 of drive). The model's own third-harmonic balance moves
+  it by only 0.3 %.
+  Fix: the model calibrates the ladder twice. The first solution gives the operating point and the drive's
+  third harmonic, the ladder bench is run again with exactly that drive, and its fundamentals replace the
+  calibration. ``model`` then agrees with the transistor run within 0.16 % at tt, 2.0 % at slow and 1.0 % at
+  fast.
+
+The ladder bench's fundamentals were off by vref's DC level
+  Seen: the cosine parts of drive and vref from the large-signal run differed from ngspice's own ``fourier`` by
+  up to 0.0013 V.
+  Cause: the averaging window is two periods only to within a time step, and the products still held the nodes'
+  0.9 V of DC.
+  Fix: vref's level is held by a slow filter and taken off each node before the products.

@@ -176,6 +176,8 @@ class Model:
         loop.gain(omega, amplitude)
         third = complex(loop.third_harmonic[3])
         # the model's drive is A cos(wt) + |D3| cos(3wt + arg D3); the bench's is ls_amp sin(wt) + ...
+        if not 5e3 <= frequency <= 20e3:
+            raise ModelError(f"the first solution's {frequency:.5g} Hz lies outside the ladder bench's 5 to 20 kHz")
         parameters = {"ls_amp": amplitude, "ls_freq": frequency, "ls_third": abs(third),
                       "ls_third_deg": math.degrees(cmath.phase(third)) - 180}
         figures = required("ladder", rerun(parameters), "ladder bench at the operating point")

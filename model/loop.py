@@ -154,8 +154,13 @@ class Loop:
     _factors = None
 
     def phase(self, omega, drive_amplitude=0.0):
-        """The loop's phase in radians, taken between -pi and pi."""
-        return cmath.phase(self.gain(omega, drive_amplitude))
+        """The loop's phase in radians, between -3pi/2 and pi/2.
+
+        Below its zero-phase frequency the loop leads by less than 90 degrees, so a phase past pi/2 can only be
+        a lag beyond 180 degrees, which heavy compression reaches near the top of the search.
+        """
+        phase = cmath.phase(self.gain(omega, drive_amplitude))
+        return phase - 2 * math.pi if phase > math.pi / 2 else phase
 
     def zero_phase(self, drive_amplitude=0.0):
         """Angular frequency where the loop's phase is zero.
@@ -205,7 +210,8 @@ class Loop:
             amplitude = math.exp(log_amplitude)
             return math.log(abs(self.gain(self.zero_phase(amplitude), amplitude)))
 
-        low, high = math.log(1e-4 * self.pair_vs), math.log(20 * self.pair_vs)
+        # drive cannot swing much beyond 10 V_s (0.7 to 0.9 V) inside the rails
+        low, high = math.log(1e-4 * self.pair_vs), math.log(10 * self.pair_vs)
         if excess(high) >= 0:
             raise ModelError(f"the loop gain is still above one at a drive of {math.exp(high):.3g} V")
         amplitude = math.exp(bracketed_root(excess, low, high, tolerance=1e-9))
