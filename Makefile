@@ -91,3 +91,26 @@ plot-layout: doc/ladder_layout.png
 
 doc/ladder_layout.png: $(LAYOUT_DIR)/hound_ladder.gds scripts/plot_layout.py
 	$(PYTHON_EXE) scripts/plot_layout.py $< $@
+
+# Outside CI: the clock-gap runs of design review R18 and the datasheet plots, from datasheet/hound.toml
+
+GAPS ?= 20u,100u,500u
+GAP_STARTS ?= 2m
+COMMIT = $(shell git describe --always --dirty)
+PLOT_OSC := build/signoff/plots.osc
+PLOT_TEMP := build/signoff/plots.freq_temp
+
+.PHONY: clock-gap plots
+
+clock-gap: build
+	$(SIGNOFF) sim datasheet/hound.toml clock_gap --corner tt --samples 0 -j 2 \
+		--at gap=$(GAPS) --at gap_start=$(GAP_STARTS)
+
+# The osc run alone and then freq_temp, which runs two temperatures at a time itself
+plots: build
+	$(SIGNOFF) sim signoff/hound.toml osc --corner tt --samples 0 --out $(PLOT_OSC)
+	$(PYTHON) scripts/plot_wakeup.py $(PLOT_OSC)/spec/osc/tt doc/wakeup_tt.png \
+		"out at tt, code 8: signoff sim osc, commit $(COMMIT)"
+	$(SIGNOFF) sim datasheet/hound.toml freq_temp --corner tt --samples 0 --out $(PLOT_TEMP)
+	$(PYTHON) scripts/plot_freq_temp.py $(PLOT_TEMP)/spec/freq_temp/tt/run.log doc/freq_temp_tt.png \
+		"code 8 at tt, 1.8 V: signoff sim freq_temp, commit $(COMMIT)"

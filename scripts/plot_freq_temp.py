@@ -1,0 +1,68 @@
+"""Frequency against temperature from a freq_temp run: prints the table and draws the plot.
+
+Usage: python3 scripts/plot_freq_temp.py RUN_LOG OUT.png "title"
+RUN_LOG is the log of benches/freq_temp.py under signoff, with lines such as f_17p5c_hz = 10003.
+"""
+
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from scripts.mvg_plot import Figure, PlotError  # noqa: E402
+
+EXPECTED = (0, 17.5, 35, 52.5, 70)
+
+
+def read_figures(log):
+    try:
+        text = Path(log).read_text()
+    except OSError as error:
+        raise PlotError(f"{log}: cannot read ({error.strerror})") from error
+    frequency = {}
+    for label, value in re.findall(r"^f_([0-9p]+)c_hz = (\S+)$", text, flags=re.M):
+        temp = float(label.replace("p", "."))
+        if temp in frequency:
+            raise PlotError(f"{log}: two frequencies at {temp:g} C")
+        try:
+            frequency[temp] = float(value)
+        except ValueError as error:
+            raise PlotError(f"{log}: f_{label}c_hz is not a number ({value})") from error
+    missing = [temp for temp in EXPECTED if temp not in frequency]
+    if missing:
+        raise PlotError(f"{log}: no frequency at {', '.join(f'{temp:g}' for temp in missing)} C")
+    return [(temp, frequency[temp]) for temp in EXPECTED]
+
+
+def main(argv):
+    if len(argv) != 3:
+        print(__doc__, file=sys.stderr)
+        return 2
+    log, target, title = argv
+    try:
+        rows = read_figures(log)
+        reference = dict(rows)[35]
+        print("| Temperature (C) | Frequency (Hz) | Change from 35 C (%) |")
+        print("|---|---|---|")
+        for temp, value in rows:
+            print(f"| {temp:g} | {value:.0f} | {100 * (value / reference - 1):+.2f} |")
+
+        temps = [temp for temp, _ in rows]
+        khz = [value / 1e3 for _, value in rows]
+        middle = (max(khz) + min(khz)) / 2
+        half = max((max(khz) - min(khz)) / 2 * 1.6, 0.05)
+        figure = Figure(480, 300)
+        figure.text(80, 16, title, size=10, anchor="start")
+        axes = figure.axes(80, 28, 380, 222, (-5, 75), (middle - half, middle + half))
+        axes.line(temps, khz, color=0, width=1.0)
+        axes.points(temps, khz, color=0)
+        axes.frame("temperature (C)", "frequency (kHz)", yformat="{:.3f}", ylabel_offset=50)
+        figure.save(target)
+    except PlotError as error:
+        print(f"plot_freq_temp: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
