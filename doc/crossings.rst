@@ -205,3 +205,87 @@ The trim bench ran whole at the two crossings where the supply terms were expect
      - 1.28 %
 
 Both lie within the 6 % limit and the 3 % goal, so neither point runs in CI.
+
+Clock gap of design review R18
+------------------------------
+
+The reference's resistor is a capacitor switched by clk, so the bias depends on the clock while en is high. We
+held the clock low for 20, 100 and 500 us in the whole circuit at tt, code 8, on nominal devices with the ladder
+extracted, and ran each case until 2 ms after the clock returned. The bench is ``benches/clock_gap.sp`` with its
+post script, declared in ``datasheet/hound.toml``. The gap started at 2 ms, after release and before ready, and
+again at 3 ms, with ready high. All six ran at commit 89f0dc9 as::
+
+    make clock-gap GAP_STARTS=2m,3m
+
+which runs ``signoff sim datasheet/hound.toml clock_gap --corner tt --samples 0 -j 2 --at gap=20u,100u,500u
+--at gap_start=2m,3m``. I_PTAT is read as the drain current of the reference's vbn leg cascode
+(``xleg_vbn_cascode`` in hound_ref), which feeds the ladder's vbn diode. The ladder's own devices can't be
+named in its extracted netlist, so no meter was added. Recovery counts from the clock's first rising edge after
+the gap. The swing is back when every later cycle lies within 10 % of its mean peak-to-peak value over the
+0.5 ms before the gap, and the frequency when every later period lies within 1 % of the period before the gap.
+A stretch of more than two periods without a cycle counts as out of tolerance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gap
+     - Gap starts
+     - Lowest I_PTAT in the gap
+     - Lowest I_PTAT after it
+     - Swing back within 10 %
+     - Frequency back within 1 %
+     - ready
+   * - 20 us
+     - 2 ms
+     - 20.34 nA
+     - 17.83 nA
+     - never left
+     - 0.19 ms
+     - low in the gap, rose at 2.69 ms
+   * - 100 us
+     - 2 ms
+     - 10.13 nA
+     - 8.62 nA
+     - never left
+     - 0.50 ms
+     - low in the gap, rose at 2.77 ms
+   * - 500 us
+     - 2 ms
+     - 1.98 nA
+     - 1.86 nA
+     - 0.28 ms
+     - 0.58 ms
+     - low in the gap, rose at 3.17 ms
+   * - 20 us
+     - 3 ms
+     - 20.34 nA
+     - 17.83 nA
+     - never left
+     - 0.19 ms
+     - high throughout
+   * - 100 us
+     - 3 ms
+     - 10.13 nA
+     - 8.61 nA
+     - never left
+     - 0.50 ms
+     - high throughout
+   * - 500 us
+     - 3 ms
+     - 1.98 nA
+     - 1.78 nA
+     - 0.27 ms
+     - 0.57 ms
+     - high throughout
+
+I_PTAT was 22.06 to 22.07 nA before every gap and at the end of every run. The clock is low for 3 us longer than
+the gap, from its last falling edge to its first rising edge. Without the clock the reference decays rather than
+collapses, to 46 % of its current after 100 us and 9 % after 500 us, and it goes on falling for 27 to 43 us (six
+to nine clock periods) after the clock returns before it rises again. ready never fell in any run, and neither did
+run or release. The controller's counter stops with the clock, so with the gap at 2 ms ready rose late by the
+length of the gap, after the output had recovered. With the gap at 3 ms ready stayed high while the frequency was
+still more than 1 % off, for up to 0.57 ms after the clock returned.
+
+At tt the output recovered by itself within 0.6 ms of the clock's return, well short of the 2.6 ms given in the
+review, and cycling en would cost more (2.57 ms from en to ready). The datasheet's rule that the clock must run
+while en is high stands, because ready does not show a gap. The slow and fast corners were not run.
