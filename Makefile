@@ -110,7 +110,7 @@ clock-gap: build
 plots: build
 	$(SIGNOFF) sim signoff/hound.toml osc --corner tt --samples 0 --out $(PLOT_OSC)
 	$(PYTHON) scripts/plot_wakeup.py $(PLOT_OSC)/spec/osc/tt doc/wakeup_tt.png \
-		"out at tt, code 8: signoff sim osc, commit $(COMMIT)"
+		"out at tt, code 8: make plots (signoff sim osc), commit $(COMMIT)"
 	$(SIGNOFF) sim datasheet/hound.toml freq_temp --corner tt --samples 0 --out $(PLOT_TEMP)
-	$(PYTHON) scripts/plot_freq_temp.py $(PLOT_TEMP)/spec/freq_temp/tt/run.log doc/freq_temp_tt.png \
-		"code 8 at tt, 1.8 V: signoff sim freq_temp, commit $(COMMIT)"
+	$(PYTHON) scripts/plot_freq_temp.py $(PLOT_TEMP)/spec/freq_temp/tt/command.log doc/freq_temp_tt.png \
+		"code 8, tt, 1.8 V: make plots (freq_temp), commit $(COMMIT)"

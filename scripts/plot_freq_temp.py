@@ -1,7 +1,7 @@
 """Frequency against temperature from a freq_temp run: prints the table and draws the plot.
 
-Usage: python3 scripts/plot_freq_temp.py RUN_LOG OUT.png "title"
-RUN_LOG is the log of benches/freq_temp.py under signoff, with lines such as f_17p5c_hz = 10003.
+Usage: python3 scripts/plot_freq_temp.py LOG OUT.png "title"
+LOG is what benches/freq_temp.py printed under signoff (command.log), with lines such as f_17p5c_hz = 10003.
 """
 
 import re
