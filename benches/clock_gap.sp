@@ -30,6 +30,7 @@ Cload out 0 10p
 * I_PTAT is read as the drain current of the reference's vbn leg cascode, whose drain is the ladder's
 * vbn diode. The ladder is extracted, so its own devices can't be named.
 save v(out) v(en) v(clk) v(ready) v(xhound.release) v(xhound.run) @m.xhound.xref.xleg_vbn_cascode.msky130_fd_pr__pfet_01v8_lvt[id]
+* trtol stays at 7 under the controller's bridges, as in osc
 set xtrtol=7
 tran 1u $&stop
 linearize v(out) v(en) v(clk) v(ready) v(xhound.release) v(xhound.run) @m.xhound.xref.xleg_vbn_cascode.msky130_fd_pr__pfet_01v8_lvt[id]
