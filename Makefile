@@ -99,18 +99,27 @@ GAP_STARTS ?= 2m
 COMMIT = $(shell git describe --always --dirty)
 PLOT_OSC := build/signoff/plots.osc
 PLOT_TEMP := build/signoff/plots.freq_temp
+PLOT_CODES := build/signoff/plots.codes
+PLOT_REACH := build/signoff/plots.reach
 
-.PHONY: clock-gap plots
+.PHONY: clock-gap plots plot-codes
 
 clock-gap: build
 	$(SIGNOFF) sim datasheet/hound.toml clock_gap --corner tt --samples 0 -j 2 \
 		--at gap=$(GAPS) --at gap_start=$(GAP_STARTS)
 
 # The osc run alone and then freq_temp, which runs two temperatures at a time itself
-plots: build
+plots: build plot-codes
 	$(SIGNOFF) sim signoff/hound.toml osc --corner tt --samples 0 --out $(PLOT_OSC)
 	$(PYTHON) scripts/plot_wakeup.py $(PLOT_OSC)/spec/osc/tt doc/wakeup_tt.png \
 		"out at tt, code 8: make plots (signoff sim osc), commit $(COMMIT)"
 	$(SIGNOFF) sim datasheet/hound.toml freq_temp --corner tt --samples 0 --out $(PLOT_TEMP)
 	$(PYTHON) scripts/plot_freq_temp.py $(PLOT_TEMP)/spec/freq_temp/tt/command.log doc/freq_temp_tt.png \
 		"code 8, tt, 1.8 V: make plots (freq_temp), commit $(COMMIT)"
+
+# The model at every code (reach, nominal devices) against the transistors at codes 0, 8 and 15
+plot-codes: build
+	$(SIGNOFF) sim datasheet/hound.toml codes --corner tt --samples 0 --out $(PLOT_CODES)
+	$(SIGNOFF) sim signoff/hound.toml reach --corner tt --samples 0 --out $(PLOT_REACH)
+	$(PYTHON) scripts/plot_codes.py $(PLOT_REACH)/spec/reach/tt/command.log \
+		$(PLOT_CODES)/spec/codes/tt/command.log doc/codes_tt.png

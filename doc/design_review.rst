@@ -143,8 +143,9 @@ Third review
 The first cut was reviewed again once it met every built row on its schematics (R10 to R14), and the revised plan
 after it (R15 to R19). Each case below has its run. Unless a row names another, figures are from ``signoff sim`` with
 ``--samples 0`` on the circuit of commit 3119f2d, with hound_ladder extracted from its drawn layout; the mismatch
-figures, ``trim``, ``drift`` and the CI time are from the whole CI run that ``README.md`` names. R17 (the model) and
-R18 (a gap in the clock) are not built yet.
+figures, ``trim``, ``drift`` and the CI time are from the whole CI run that ``README.md`` names. The model's rows
+(R17) are from ``signoff sim signoff/hound.toml model`` at each corner on the working tree of 2026-12-25 on top of
+commit 8759a3f, and R18's runs are listed in ``doc/crossings.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -185,8 +186,9 @@ R18 (a gap in the clock) are not built yet.
      - medium
      - Each pair side is two fingers of 4.165/4, the reference's unit at its current density for the 0.833 x
        I_PTAT that each side carries at code 8.
-     - ``drift`` at tt: 70 ppm/C, against 440 ppm/C on the first cut. The slope-factor probe as a block bench
-       comes with the model.
+     - ``drift`` at tt: 70 ppm/C, against 440 ppm/C on the first cut. ``pair_iv`` prints the slope factor of the
+       reference's 10/4 unit (``n_unit``), of one pair finger at its current (``n_finger``) and of the pair's
+       tanh (``n_pair``): 1.532, 1.539 and 1.549 at tt.
    * - R13
      - The loop's small-signal gain at 180 degrees spread 1.11 to 1.40, so the excess gain is absorbed by heavy
        compression, which pulls the frequency 34 to 38 % and gives about -28 dBc of THD.
@@ -206,8 +208,9 @@ R18 (a gap in the clock) are not built yet.
        stay as they were (9.74 um and 56 units), so the excess gain was not lowered.
      - ``loopgain`` at codes 0 and 15 (rows at least 1.10): 1.33 / 1.24 at tt, 1.42 / 1.35 at slow,
        1.24 / 1.14 at fast. THD at out stays near -28 dBc (-28.1, -27.6 and -29.1 dBc). ``osc`` prints ``thd_dbc`` and ``h2_dbc`` to ``h5_dbc`` from the transistor waveform,
-       measured by ``model.measure.distortion`` (tests in ``tests/test_measure.py``). The pull the model predicts
-       comes with the model.
+       measured by ``model.measure.distortion`` (tests in ``tests/test_measure.py``). ``model`` prints the pull
+       from the small-signal zero-phase frequency to the oscillation: -26.8 % at tt, -29.5 % at slow, -22.4 % at
+       fast.
    * - R14
      - CI took 40 minutes and 262 CPU-minutes, osc alone 170 CPU-minutes.
      - medium
@@ -234,15 +237,28 @@ R18 (a gap in the clock) are not built yet.
    * - R17
      - A describing-function model of an ideal ladder lands 2 to 3 % low.
      - high
-     - Not built yet: the model takes the loaded ladder, the pair's admittance phase and every pair's
-       compression.
-     - None yet (pending ``model_agreement``).
+     - The model (``model/``) takes every input from block benches at the same corner: the loaded, extracted
+       ladder at codes 0, 8 and 15 (node and vref phasors at 10 and 15 kHz) and in one large-signal run, the
+       stage from node3 and from vref to drive (``stage``), the pair's tanh (``pair_iv``), the chain's ratio at
+       every code (``chain``) and I_PTAT from a short transient of hound_ref (``ref_short``). Every pair is
+       compressed at its own amplitude, and vref's pick-up from node 1 is kept. The static tanh alone still lands
+       3.7 % low at tt, and the large-signal ladder is calibrated twice, the second time at the loop's own
+       operating point and third harmonic (``doc/failures.rst``).
+     - Project rows on ``model`` (at most 0.5 % at every corner): critical gain 0.11, 0.04 and 0.17 %, 180 degree
+       frequency 0.11, 0.07 and 0.15 %, loop gain at code 0 0.03, 0.05 and 0.12 %, at code 15 0.18, 0.42 and
+       0.01 % at tt, slow and fast. Then ``model_agreement`` (at most 3 %): 0.16 % at tt, 2.02 % at slow and
+       1.01 % at fast, where the excess gain is lowest. Tests of the model code with known answers are in
+       ``tests/test_model.py``.
    * - R18
      - With the clock held low for 100 us while running, the reference collapses and the oscillator restarts
        without the release hold.
-     - medium
-     - Not built yet: the datasheet's rule that the clock runs while en is high.
-     - None yet.
+     - medium (held in part)
+     - The datasheet requires the clock to run while en is high and tells the user to cycle en after a gap,
+       because ready stays high while the bias has decayed. No missing-clock detector was added.
+     - ``clock_gap`` at tt (``doc/crossings.rst``): I_PTAT falls to 20.3, 10.1 and 2.0 nA in gaps of 20, 100 and
+       500 us and ready never falls, but the circuit recovers on its own, the swing within 0.28 ms and the
+       frequency within 1 % in 0.19 to 0.58 ms. The case's 2.6 ms recovery did not occur at tt; slow and fast
+       were not run.
    * - R19
      - The model's runs, reach over 60 samples and the flow would push CI past 30 minutes.
      - medium

@@ -2,20 +2,16 @@
 
 Usage: python3 scripts/plot_codes.py REACH_COMMAND_LOG CODES_COMMAND_LOG doc/codes_tt.png
 The logs are the command.log files that signoff sim leaves for the reach and codes benches.
-Needs matplotlib, which only the plot scripts import.
+Drawn with scripts/mvg_plot.py, which renders through ImageMagick.
 """
 
 import sys
 from pathlib import Path
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model.blocks import read_figures  # noqa: E402
 from model.ladder import ModelError  # noqa: E402
+from mvg_plot import Figure, PlotError  # noqa: E402
 
 
 def main(argv):
@@ -32,19 +28,23 @@ def main(argv):
         print(f"plot_codes: {error}", file=sys.stderr)
         return 1
 
-    figure, axes = plt.subplots(figsize=(5.5, 3.4), dpi=100)
-    axes.plot(range(16), modelled, "o-", markersize=4, label="model (27 C, 1.8 V)")
-    axes.plot(list(checked), list(checked.values()), "s", markersize=7, fillstyle="none",
-              label="transistors, extracted ladder")
-    axes.axhspan(9.8, 10.2, color="0.9", zorder=0, label="10 kHz within 2 %")
-    axes.set_xlabel("trim code")
-    axes.set_ylabel("frequency (kHz)")
-    axes.set_xticks(range(0, 16, 2))
-    axes.grid(True, linewidth=0.3)
-    axes.legend(fontsize=8)
-    axes.set_title("HOUND at tt: frequency against trim code", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(target)
+    try:
+        values = modelled + list(checked.values())
+        figure = Figure(480, 300)
+        figure.text(80, 16, "frequency against trim code at tt, 27 C, 1.8 V", size=10, anchor="start")
+        axes = figure.axes(80, 28, 380, 222, (-0.5, 15.5), (min(values) * 0.97, max(values) * 1.03))
+        axes.line([-0.5, 15.5], [9.8, 9.8], color=3, width=0.6, dash="3 3")
+        axes.line([-0.5, 15.5], [10.2, 10.2], color=3, width=0.6, dash="3 3", label="within 2 %")
+        axes.line(list(range(16)), modelled, color=0, width=1.0, label="model")
+        axes.points(list(range(16)), modelled, color=0)
+        axes.points(list(checked), list(checked.values()), color=1, radius=4)
+        axes.entries.append(("transistors", 1, None))
+        axes.frame("trim code", "frequency (kHz)", yformat="{:.1f}", ylabel_offset=40)
+        axes.legend(90, 40)
+        figure.save(target)
+    except PlotError as error:
+        print(f"plot_codes: {error}", file=sys.stderr)
+        return 1
     return 0
 
 
