@@ -14,7 +14,7 @@ from model.blocks import MIDSCALE, Model, run_bench  # noqa: E402
 from model.ladder import ModelError, critical  # noqa: E402
 from model.transient import LadderTransient  # noqa: E402
 
-BLOCKS = ["ref_short", "pair_iv", "chain", "ladder", "stage", "loopgain"]
+BLOCKS = ["ref_short", "pair_iv", "chain", "ladder", "ladder_ls", "stage", "loopgain"]
 
 # release comes 2 synchroniser clocks and N1 = 128 counted clocks after en (rtl/hound_ctrl.sv)
 RELEASE_CLOCKS = 2 + 128
@@ -47,8 +47,8 @@ def main():
                 time, out = transistor.result()
         model = Model(benches)
         first = model.loop(MIDSCALE).steady_state()[0]
-        operating = model.refine(lambda parameters: run_bench("ladder", folder, header, netlist, "_operating",
-                                                               parameters))
+        operating = model.refine(
+            lambda parameters: run_bench("ladder_ls", folder, header, netlist, "_operating", parameters))
 
         # small signals against the AC benches, on their stand-in bias (design review R17)
         f180, gain = critical(model.ladder)

@@ -11,7 +11,7 @@ from model import trim  # noqa: E402
 from model.blocks import MIDSCALE, Model, run_bench  # noqa: E402
 from model.ladder import ModelError  # noqa: E402
 
-BLOCKS = ["ref_short", "pair_iv", "chain", "ladder", "stage"]
+BLOCKS = ["ref_short", "pair_iv", "chain", "ladder", "ladder_ls", "stage"]
 
 
 def main():
@@ -21,8 +21,8 @@ def main():
         header = header_at(env["SIGNOFF_HEADER"], 27, 1.8, folder / "reach.header.spice")
         benches = {name: run_bench(name, folder, header, env["SIGNOFF_NETLIST"]) for name in BLOCKS}
         model = Model(benches)
-        model.refine(lambda parameters: run_bench("ladder", folder, header, env["SIGNOFF_NETLIST"], "_operating",
-                                                  parameters))
+        model.refine(
+            lambda parameters: run_bench("ladder_ls", folder, header, env["SIGNOFF_NETLIST"], "_operating", parameters))
         frequencies = {code: model.loop(code).steady_state()[0] for code in trim.CODES}
 
         best = trim.best(frequencies)

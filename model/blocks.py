@@ -23,8 +23,8 @@ FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 NEEDS = {
     "ladder": ["critical_gain", "f180_khz"] + [f"{name}_{f}k_{part}_code{code}" for code in LADDER_CODES
                                                  for f in LADDER_POINTS_KHZ for name in ("x1", "x2", "x3", "xref")
-                                                 for part in ("re", "im")]
-              + [f"ls_{name}_{part}" for name in ("drive", "x1", "x2", "x3", "xref") for part in ("sin", "cos")],
+                                                 for part in ("re", "im")],
+    "ladder_ls": [f"ls_{name}_{part}" for name in ("drive", "x1", "x2", "x3", "xref") for part in ("sin", "cos")],
     "stage": ["out_gain", "follower_gain"] + [f"{name}_{f}k{unit}" for f in STAGE_POINTS_KHZ
                                               for name, unit in (("gain", ""), ("lag", "_deg"), ("ref_gain", ""),
                                                                  ("ref_phase", "_deg"))],
@@ -98,7 +98,7 @@ def required(name, figures, source):
     return figures
 
 
-def ladder_from(figures, chain, pair_vs):
+def ladder_from(figures, large_signal, chain, pair_vs):
     benches = {}
     for code in LADDER_CODES:
         samples = []
@@ -109,8 +109,8 @@ def ladder_from(figures, chain, pair_vs):
             samples.append((2 * math.pi * f * 1e3, phasors, reference))
         benches[code] = samples
     family = LadderFamily(benches, {code: chain[f"ratio_code{code}"] for code in LADDER_CODES})
-    family.calibrate(chain[f"ratio_code{MIDSCALE}"], 2 * math.pi * LARGE_SIGNAL_HZ, *large_signal_phasors(figures),
-                     pair_vs)
+    family.calibrate(chain[f"ratio_code{MIDSCALE}"], 2 * math.pi * LARGE_SIGNAL_HZ,
+                     *large_signal_phasors(large_signal), pair_vs)
     return family
 
 
@@ -135,14 +135,14 @@ class Model:
 
     def __init__(self, benches):
         self.benches = benches
-        for name in ("ladder", "stage", "pair_iv", "chain"):
+        for name in ("ladder", "ladder_ls", "stage", "pair_iv", "chain"):
             if name not in benches:
                 raise ModelError(f"the model needs the {name} bench")
         chain = benches["chain"]
         if chain["ratio"] <= 0 or any(chain[f"ratio_code{code}"] <= 0 for code in range(16)):
             raise ModelError("the chain's ratios must be positive")
         self.pair_vs = 1e-3 * benches["pair_iv"]["vs_mv"]
-        self.family = ladder_from(benches["ladder"], chain, self.pair_vs)
+        self.family = ladder_from(benches["ladder"], benches["ladder_ls"], chain, self.pair_vs)
         self.ladder = self.family.at(chain[f"ratio_code{MIDSCALE}"])
         self.stage = stage_from(benches["stage"])
         self.pair_vs = 1e-3 * benches["pair_iv"]["vs_mv"]
@@ -165,9 +165,9 @@ class Model:
     def refine(self, rerun, bias="reference"):
         """Calibrate the large-signal ladder again at the loop's own operating point and third harmonic.
 
-        rerun(parameters) runs the ladder bench with its large-signal drive set and returns its figures. The
-        first solution, on a pure sine's calibration, gives the drive's amplitude, frequency and third
-        harmonic; the ladder bench then drives the ladder with exactly that, and its fundamentals replace the
+        rerun(parameters) runs the ladder_ls bench with its drive set and returns its figures. The first
+        solution, on the calibration from a pure 10 kHz sine, gives the drive's amplitude, frequency and third
+        harmonic; ladder_ls then drives the ladder with exactly that, and its fundamentals replace the
         calibration. The third harmonic's effect is then in the calibration, so the loop no longer adds it.
         """
         loop = self.loop(MIDSCALE, bias)
@@ -177,10 +177,10 @@ class Model:
         third = complex(loop.third_harmonic[3])
         # the model's drive is A cos(wt) + |D3| cos(3wt + arg D3); the bench's is ls_amp sin(wt) + ...
         if not 5e3 <= frequency <= 20e3:
-            raise ModelError(f"the first solution's {frequency:.5g} Hz lies outside the ladder bench's 5 to 20 kHz")
+            raise ModelError(f"the first solution's {frequency:.5g} Hz lies outside ladder_ls's 5 to 20 kHz")
         parameters = {"ls_amp": amplitude, "ls_freq": frequency, "ls_third": abs(third),
                       "ls_third_deg": math.degrees(cmath.phase(third)) - 180}
-        figures = required("ladder", rerun(parameters), "ladder bench at the operating point")
+        figures = required("ladder_ls", rerun(parameters), "ladder_ls bench at the operating point")
         ratio = self.benches["chain"][f"ratio_code{MIDSCALE}"]
         self.family.calibrate(ratio, omega, *large_signal_phasors(figures), self.pair_vs)
         self.refined = parameters
