@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build sim test unit logic signoff clean layout plot-layout
+.PHONY: all build sim test unit logic flow signoff clean layout plot-layout
 all: build
 
 build: ctrl layout
@@ -17,6 +17,10 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 logic: ctrl-logic
+
+# Controller through the stock OpenROAD flow on sky130hd, in build/flow
+flow:
+	$(PYTHON) scripts/flow_bench.py
 
 # Every configuration in signoff/; SIGNOFF FAIL or ERROR stops make
 signoff: build
