@@ -17,18 +17,17 @@ Xleg_vbn_cascode vbn pgate leg_vbn_top vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 a
 * ladder, drive and vref at mid-rail as the op-amp and the divider hold them
 Vref vref 0 {vdd/2}
 Vdrive drive 0 {vdd/2}
-.param code=8
-Vt0 trim0 0 {vdd*(code-2*floor(code/2))}
-Vt1 trim1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-Vt2 trim2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-Vt3 trim3 0 {vdd*floor(code/8)}
+* code from a swept source, so that one DC sweep steps every code; 8 at the operating point
+Vcode code 0 8
+Bt0 trim0 0 V={vdd}*(floor(v(code)+0.5)-2*floor((floor(v(code)+0.5))/2))
+Bt1 trim1 0 V={vdd}*(floor((floor(v(code)+0.5))/2)-2*floor((floor(v(code)+0.5))/4))
+Bt2 trim2 0 V={vdd}*(floor((floor(v(code)+0.5))/4)-2*floor((floor(v(code)+0.5))/8))
+Bt3 trim3 0 V={vdd}*floor((floor(v(code)+0.5))/8)
 * the ladder on its own supply: the pairs' loads carry the three tails, and nothing else in it draws from vdd
 Vladder vdd_ladder 0 {vdd}
 Xladder vdd_ladder vss drive node3 vref vbn trim0 trim1 trim2 trim3 hound_ladder
 
 .control
-let ratios = vector(16)
-let k = 0
 save i(Vmeter) i(Vladder) v(vbn) v(xladder.tail1) v(xladder.p1low) v(xladder.dio)
 op
 
@@ -47,13 +46,8 @@ echo "unit_vds_mv = $&unit_vds_mv"
 echo "diode_vds_mv = $&diode_vds_mv"
 
 * every code, for the model
-while k < 16
-  alterparam code=$&k
-  reset
-  op
-  let ratios[k] = -i(Vladder)/3/i(Vmeter)
-  let k = k + 1
-end
+dc Vcode 0 15 1
+let ratios = -i(Vladder)/3/i(Vmeter)
 let ratio_code0 = ratios[0]
 let ratio_code1 = ratios[1]
 let ratio_code2 = ratios[2]

@@ -14,7 +14,7 @@ from model.blocks import MIDSCALE, Model, run_bench  # noqa: E402
 from model.ladder import ModelError, critical  # noqa: E402
 from model.transient import LadderTransient  # noqa: E402
 
-BLOCKS = ["ref_short", "pair_iv", "chain", "ladder", "ladder_ls", "stage", "loopgain"]
+BLOCKS = ["ref_short", "pair_iv", "chain", "ladder", "stage", "loopgain"]
 
 # release comes 2 synchroniser clocks and N1 = 128 counted clocks after en (rtl/hound_ctrl.sv)
 RELEASE_CLOCKS = 2 + 128

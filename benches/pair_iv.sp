@@ -1,4 +1,4 @@
-HOUND pair_iv: one pseudo-resistor's current against its node voltage at the code 8 tail, in DC and at 10 kHz, and the slope factors
+HOUND pair_iv: one pseudo-resistor's current against its node voltage at the code 8 tail, its admittance at 10 kHz, and the slope factors
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -9,11 +9,7 @@ Vref vref 0 {vdd/2}
 .include benches/ladder_diode.inc
 
 * pair under test, its node driven about vref
-.param amp=0.01
-Vnode node vref dc 0 ac 1 sin(0 {amp} 10k)
-* the current's fundamental, against sin and cos of the drive
-Bsin isin 0 V=-i(Vnode)*sin(2*3.141592653589793*1e4*time)
-Bcos icos 0 V=-i(Vnode)*cos(2*3.141592653589793*1e4*time)
+Vnode node vref dc 0 ac 1
 X1 vdd vss vref node node vbn hound_pair
 
 * slope factor: the reference's 10/4 unit and one pair finger at I_PTAT, swept by a factor of 1.5
@@ -57,55 +53,6 @@ let tanh_one_pct = 100*(ione - izero - isat*0.7615941559557649)/isat
 let tanh_two_pct = 100*(itwo - izero - isat*0.9640275800758169)/isat
 echo "tanh_one_pct = $&tanh_one_pct"
 echo "tanh_two_pct = $&tanh_two_pct"
-
-* describing function at 10 kHz: the fundamental of the current over that of a sine of a times vs, against g0
-* Vectors stay with the plot that made them, so vs and g0 travel as variables.
-set vs_value = "$&vs"
-set g0_value = "$&g0"
-let amplitude = 0.5*$vs_value
-set amp_value = "$&amplitude"
-alterparam amp=$amp_value
-reset
-tran 0.2u 0.3m 0.1m 0.2u
-meas tran fsin avg v(isin) from=0.1m to=0.3m
-meas tran fcos avg v(icos) from=0.1m to=0.3m
-let df_re_a0p5 = 2*fsin/($amp_value*$g0_value)
-let df_im_a0p5 = 2*fcos/($amp_value*$g0_value)
-echo "df_re_a0p5 = $&df_re_a0p5"
-echo "df_im_a0p5 = $&df_im_a0p5"
-let amplitude = 1*$vs_value
-set amp_value = "$&amplitude"
-alterparam amp=$amp_value
-reset
-tran 0.2u 0.3m 0.1m 0.2u
-meas tran fsin avg v(isin) from=0.1m to=0.3m
-meas tran fcos avg v(icos) from=0.1m to=0.3m
-let df_re_a1 = 2*fsin/($amp_value*$g0_value)
-let df_im_a1 = 2*fcos/($amp_value*$g0_value)
-echo "df_re_a1 = $&df_re_a1"
-echo "df_im_a1 = $&df_im_a1"
-let amplitude = 2*$vs_value
-set amp_value = "$&amplitude"
-alterparam amp=$amp_value
-reset
-tran 0.2u 0.3m 0.1m 0.2u
-meas tran fsin avg v(isin) from=0.1m to=0.3m
-meas tran fcos avg v(icos) from=0.1m to=0.3m
-let df_re_a2 = 2*fsin/($amp_value*$g0_value)
-let df_im_a2 = 2*fcos/($amp_value*$g0_value)
-echo "df_re_a2 = $&df_re_a2"
-echo "df_im_a2 = $&df_im_a2"
-let amplitude = 3*$vs_value
-set amp_value = "$&amplitude"
-alterparam amp=$amp_value
-reset
-tran 0.2u 0.3m 0.1m 0.2u
-meas tran fsin avg v(isin) from=0.1m to=0.3m
-meas tran fcos avg v(icos) from=0.1m to=0.3m
-let df_re_a3 = 2*fsin/($amp_value*$g0_value)
-let df_im_a3 = 2*fcos/($amp_value*$g0_value)
-echo "df_re_a3 = $&df_re_a3"
-echo "df_im_a3 = $&df_im_a3"
 
 * admittance at 10 kHz about vref
 ac lin 1 10k 10k

@@ -11,7 +11,7 @@ from model import trim  # noqa: E402
 from model.blocks import MIDSCALE, Model, run_bench  # noqa: E402
 from model.ladder import ModelError  # noqa: E402
 
-BLOCKS = ["ref_short", "pair_iv", "chain", "ladder", "ladder_ls", "stage"]
+BLOCKS = ["ref_short", "pair_iv", "chain", "ladder", "stage"]
 
 
 def main():

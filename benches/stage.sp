@@ -41,7 +41,7 @@ Cwinn inn vss 10f
 
 .control
 * node3 alone
-ac dec 100 1k 60k
+ac dec 40 1k 60k
 let stage = -v(drive)/v(node3)
 let gain = mag(stage)
 let lag = -180/pi*cph(stage)
@@ -126,7 +126,7 @@ echo "lag_60k_deg = $&lag_60k_deg"
 alterparam node_ac=0
 alterparam vref_ac=1
 reset
-ac dec 100 1k 60k
+ac dec 40 1k 60k
 let reference = v(drive)/v(vref)
 let rgain = mag(reference)
 let rphase = 180/pi*cph(reference)

@@ -14,7 +14,6 @@ ROOT = Path(__file__).resolve().parent.parent
 STAGE_POINTS_KHZ = [1, 2, 3, 5, 7, 8, 9, 10, 11, 12, 13, 15, 20, 30, 40, 60]
 LADDER_POINTS_KHZ = [10, 15]
 LADDER_CODES = [0, 8, 15]
-LARGE_SIGNAL_HZ = 10e3
 MIDSCALE = 8
 
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
@@ -98,7 +97,7 @@ def required(name, figures, source):
     return figures
 
 
-def ladder_from(figures, large_signal, chain, pair_vs):
+def ladder_from(figures, chain):
     benches = {}
     for code in LADDER_CODES:
         samples = []
@@ -108,10 +107,7 @@ def ladder_from(figures, large_signal, chain, pair_vs):
             reference = complex(figures[f"xref_{f}k_re_code{code}"], figures[f"xref_{f}k_im_code{code}"])
             samples.append((2 * math.pi * f * 1e3, phasors, reference))
         benches[code] = samples
-    family = LadderFamily(benches, {code: chain[f"ratio_code{code}"] for code in LADDER_CODES})
-    family.calibrate(chain[f"ratio_code{MIDSCALE}"], 2 * math.pi * LARGE_SIGNAL_HZ,
-                     *large_signal_phasors(large_signal), pair_vs)
-    return family
+    return LadderFamily(benches, {code: chain[f"ratio_code{code}"] for code in LADDER_CODES})
 
 
 def large_signal_phasors(figures):
@@ -135,14 +131,14 @@ class Model:
 
     def __init__(self, benches):
         self.benches = benches
-        for name in ("ladder", "ladder_ls", "stage", "pair_iv", "chain"):
+        for name in ("ladder", "stage", "pair_iv", "chain"):
             if name not in benches:
                 raise ModelError(f"the model needs the {name} bench")
         chain = benches["chain"]
         if chain["ratio"] <= 0 or any(chain[f"ratio_code{code}"] <= 0 for code in range(16)):
             raise ModelError("the chain's ratios must be positive")
         self.pair_vs = 1e-3 * benches["pair_iv"]["vs_mv"]
-        self.family = ladder_from(benches["ladder"], benches["ladder_ls"], chain, self.pair_vs)
+        self.family = ladder_from(benches["ladder"], chain)
         self.ladder = self.family.at(chain[f"ratio_code{MIDSCALE}"])
         self.stage = stage_from(benches["stage"])
         self.pair_vs = 1e-3 * benches["pair_iv"]["vs_mv"]
@@ -163,12 +159,13 @@ class Model:
         return current / self.standin_na
 
     def refine(self, rerun, bias="reference"):
-        """Calibrate the large-signal ladder again at the loop's own operating point and third harmonic.
+        """Calibrate the large-signal ladder at the loop's own operating point and third harmonic.
 
-        rerun(parameters) runs the ladder_ls bench with its drive set and returns its figures. The first
-        solution, on the calibration from a pure 10 kHz sine, gives the drive's amplitude, frequency and third
-        harmonic; ladder_ls then drives the ladder with exactly that, and its fundamentals replace the
-        calibration. The third harmonic's effect is then in the calibration, so the loop no longer adds it.
+        rerun(parameters) runs the ladder_ls bench with its drive set and returns its figures. A first
+        solution, on every pair's tanh alone and the model's own third harmonic, gives the drive's amplitude,
+        frequency and third harmonic; ladder_ls then drives the ladder with exactly that, and the first pair's
+        admittance beyond its tanh, and vref's pick-up, are fitted to its fundamentals. The third harmonic's
+        effect is then in the calibration, so the loop no longer adds it.
         """
         loop = self.loop(MIDSCALE, bias)
         frequency, amplitude = loop.steady_state()

@@ -1,0 +1,154 @@
+# HOUND datasheet
+
+HOUND is a SKY130 hard macro that makes a 10 kHz sine for the modulator bias-control loop of an optical-link
+transceiver. It is an RC phase-shift oscillator whose three resistors are subthreshold differential pairs, each
+tied as a follower so that it looks like a grounded resistor R = 2nU_T/I to a mid-rail reference. Their tail
+currents come from a beta multiplier whose resistor is a capacitor switched by the 200 kHz clock, so the frequency
+is a capacitor ratio times the clock, set to 10 kHz by a 4-bit trim in steps of 1/(32 + code). It runs from one
+supply of 1.62 to 1.98 V over 0 to 70 C, draws 18 uW, and has a power-down input and a ready output.
+
+All figures below come from simulation in ngspice 45 with the sky130A models. The ladder core (hound_ladder) is
+drawn and its figures use the netlist extracted from its layout, with capacitance; the other blocks are simulated
+from their schematics with estimated wire loads. Each figure names the run that made it. "CI run" means the run of
+`.ci/run` on a clean clone of commit @CI_COMMIT@ (`doc/cpu_time.rst`).
+
+## Block diagram
+
+```
+ clk --+-- NAND(en) --> hound_ctrl ---- run, release, ready
+       +--------------> hound_phases -- phi1 phi2 --> hound_ref -- vbn, ibias --> every bias leg
+ en -------------------> hound_ctrl
+
+ vdd - hound_divider - vref -+--> hound_ladder <-- trim[3:0], vbn
+                             |      drive -C- n1 -C- n2 -C- node3   (a pair to vref on n1, n2, node3)
+                             |                                  |
+                             +--> hound_follower (replica)      hound_follower (main)
+                                           vr                   vf
+                                           +--> hound_opamp <---+ through hound_gain (Rin, Rf, start hold)
+                                                    |
+                                                  drive --> hound_outbuf --> out (10 pF)
+```
+
+The op-amp and its resistors invert node3 with a gain of 56, which is about 1.3 times what the loaded ladder needs
+at its 180 degree point. The first pair's tanh compression absorbs the excess, so the output settles near 0.9 Vpp
+without any amplitude control loop.
+
+![hound_ladder as drawn](ladder_layout.png)
+
+The ladder's layout (about 170 by 248 um) holds the three 31 um MIM squares at the bottom, the three pairs in their
+own p-wells over one deep n-well, and the common-centroid bias array of 165 units with its cascodes and trim
+switches (`make plot-layout`).
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| vdd | supply | 1.62 to 1.98 V | supply of every block |
+| vss | supply | 0 V | ground |
+| clk | input | full swing, 200 kHz | reference clock of the switched-capacitor bias; the frequency is proportional to it |
+| en | input | CMOS | high runs the macro; low is power-down and clears the controller |
+| trim0 to trim3 | input | CMOS | frequency trim, binary, trim3 the most significant; code 8 is mid-scale |
+| out | output | sine about vdd/2 | the oscillator through a native follower, into up to 10 pF |
+| ready | output | CMOS | high 512 clocks after run, when the amplitude has long settled; low in power-down |
+
+The trim pins are static. Change them only while en is low, or expect the output to settle again for about a
+millisecond.
+
+## Electrical characteristics
+
+Limits are the specification's. Corners: tt is typical process at 1.8 V and 27 C, slow is ss with high resistor and
+capacitor corners at 1.62 V and 0 C, fast is ff with low resistor and capacitor corners at 1.98 V and 70 C. Mismatch
+figures are over fixed-seed samples. "Extracted" means the whole circuit with the ladder's extracted layout; "model"
+means the Python model fed by block benches at the same corner; "schematic" means a block bench on schematics.
+
+@ELECTRICAL_TABLE@
+
+THD is a stretch row of the specification and is missed: the model gives @THD_MODEL@ and the transistors
+@THD_TRANSISTORS@ at tt, slow and fast. The cause is the heavy compression that absorbs an excess loop gain of 1.14
+to 1.42 (design review R13 in `doc/design_review.rst`).
+
+Noise is not simulated in transient (ngspice has no periodic noise analysis). The model turns the `.noise` density
+of the opened loop into phase noise with Leeson's formula, using the loop's own phase slope as its Q. These are
+estimates: @NOISE@.
+
+## Wake-up and ready
+
+The controller counts clock cycles from en, so its timing is in clocks and scales with the clock period.
+
+| Event | Clocks after en rises | At 200 kHz |
+|---|---|---|
+| run rises: bias, divider, followers and op-amp start | 2 | 10 us |
+| release rises: drive is let go from vss and the loop starts | 130 | 0.65 ms |
+| ready rises | 514 | 2.57 ms |
+
+The reference settles to within 2 % of its current in @SETTLE@ us (slow, tt, fast) after run. Release then steps
+drive from vss to its working level, and the step starts the oscillation at close to its final amplitude. Wake-up,
+from en to the swing within 10 % of its final value, is @WAKEUP@ ms at tt, slow and fast (limit 3 ms, extracted,
+CI run). The model, which integrates the nonlinear ladder in time from the release step, predicts @WAKEUP_MODEL@ ms.
+ready therefore comes about 1.8 ms after the output has settled.
+
+![Wake-up at tt](wakeup_tt.png)
+
+## Trim
+
+The trim sets each pair's tail to 32 + code units of a 24-unit diode on I_PTAT, so the frequency steps in
+proportion to 32 + code, from about 0.8 to 1.175 times the mid-scale frequency. Trim once, at 27 C and 1.8 V: measure
+the frequency at code 8, compute code = 40 x 10 kHz / f - 32, and keep whichever of that code and its neighbour
+lands nearer 10 kHz. The `trim` bench does exactly this on transistors, and the model runs the same search.
+
+| Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+@CODE_TABLE@
+
+The model's figures are from the `reach` bench at tt on nominal devices in the CI run. The transistor figures at
+codes 0, 8 and 15 are from `signoff sim datasheet/hound.toml codes --corner tt --samples 0` (three whole-circuit runs)
+on commit @CODES_COMMIT@, whose circuit is the CI run's. The step is 3.2 % at code 0 and 2.0 % at code 15, so the
+best code lands within 1.6 % of 10 kHz wherever the untrimmed frequency falls inside the range.
+
+![Frequency against code at tt](codes_tt.png)
+
+After the trim, the frequency stays within @TRIMMED@ % of 10 kHz at tt, slow and fast (limit 6 %, CI run). At a
+fixed code it moves about 70 ppm/C on typical process:
+
+![Frequency against temperature at tt](freq_temp_tt.png)
+
+The temperature plot is from `make plots` (the `freq_temp` bench, five whole-circuit runs at tt and 1.8 V) on commit
+89f0dc9, whose circuit is the CI run's.
+
+## Power-down
+
+With en low the controller holds run, release and ready low and gates the clock at its input, so nothing toggles
+inside the macro even with clk running.
+
+| Block or pin | In power-down |
+|---|---|
+| hound_ref | off, vbn and ibias held at vss, so every bias leg is off |
+| hound_divider | off, vref floats towards vss |
+| followers and output buffer | headers off |
+| drive | held at vss by the start hold |
+| out | pulled to vss through a weak device (W/L 0.42/1) |
+| ready | low |
+| clk, trim0 to trim3 | gate loads only |
+
+The supply current in power-down with the clock running is @PD_CURRENT@ nA at fast (limit 100 nA at fast and 70 C,
+CI run), at code 15 with every trim switch on. en rising starts the wake-up above from a cold state.
+
+## Clock
+
+The clock must be a full-swing square wave at 200 kHz with edges of a few nanoseconds; the benches drive it through
+1 kohm with 5 ns edges. The frequency of the output is proportional to the clock's, so clock accuracy goes straight
+into the frequency before trim.
+
+The clock must run while en is high. The bias current is the switched capacitor's, so it decays when the clock
+stops: in a whole-circuit run at tt with the clock held low for 20, 100 and 500 us, I_PTAT fell to 20.3, 10.1 and
+2.0 nA from 22.1 nA, and the output's swing and frequency were disturbed for up to 0.6 ms after the clock returned
+(`doc/crossings.rst`, `make clock-gap` on commit 89f0dc9). ready does not fall during a gap, so it does not report
+the disturbance. After any gap in the clock, cycle en (low for at least one clock period) and wait for ready. Only
+tt was run, so slow and fast are not characterised.
+
+## Output waveform
+
+![Output at tt, code 8](osc_tt.png)
+
+The plot shows out at tt over the 3 ms run from enable and its last millisecond (`scripts/plot_osc.py` on
+the `osc` waveform of commit 3119f2d, whose circuit is the CI run's; the script needs matplotlib).
