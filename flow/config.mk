@@ -17,7 +17,7 @@ export FAST_LIB_FILES = $(SC_HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
 # Floorplan
-# About forty cells; the core is sized for two met4 power stripes rather than for the logic.
+# The core holds two met4 power stripes, which sets its size. The logic is about forty cells.
 export DIE_AREA = 0 0 60 60
 export CORE_AREA = 5.52 5.44 54.74 54.4
 
