@@ -11,8 +11,9 @@ CODE = 8
 def main():
     try:
         env = environment()
+        # two at a time: the 0 C run is the longest, so 27 and 70 C share the other slot
         runs = run_many({temp: (f"drift_{temp}c", CODE, temp, env["SIGNOFF_VDD"]) for temp in TEMPERATURES},
-                        side_by_side=len(TEMPERATURES))
+                        side_by_side=2)
         frequency = {temp: runs[temp][0] for temp in TEMPERATURES}
     except RunError as error:
         print(f"drift: {error}", file=sys.stderr)

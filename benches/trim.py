@@ -17,17 +17,15 @@ def main():
         ideal, codes = trim.candidates(measured[trim.MIDSCALE])
         at_trim = float(env["SIGNOFF_TEMP"]) == 27 and float(env["SIGNOFF_VDD"]) == 1.8
 
-        # Both candidates run at the corner beside their trim runs, so the bench waits for two rounds of
-        # runs and not three; the one that the trim does not choose is discarded.
-        todo = {("trim", code): (f"trim_code{code}", code, 27, 1.8) for code in codes if code not in measured}
-        if not at_trim:
-            todo.update({("corner", code): (f"trim_corner_code{code}", code, env["SIGNOFF_TEMP"],
-                                            env["SIGNOFF_VDD"]) for code in codes})
-        results = run_many(todo, side_by_side=len(todo))
-        measured.update({code: result[0] for (kind, code), result in results.items() if kind == "trim"})
+        # The candidates run side by side, and only the chosen code then runs at the corner.
+        todo = {code: (f"trim_code{code}", code, 27, 1.8) for code in codes if code not in measured}
+        measured.update({code: result[0] for code, result in run_many(todo, side_by_side=2).items()})
         code = trim.best({code: measured[code] for code in codes})
         # at the trim's own conditions the corner run is the trim run
-        final = measured[code] if at_trim else results[("corner", code)][0]
+        if at_trim:
+            final = measured[code]
+        else:
+            final, _ = run(f"trim_corner_code{code}", code, env["SIGNOFF_TEMP"], env["SIGNOFF_VDD"])
     except (RunError, ValueError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
