@@ -143,9 +143,8 @@ Third review
 The first cut was reviewed again once it met every built row on its schematics (R10 to R14), and the revised plan
 after it (R15 to R19). Each case below has its run. Unless a row names another, figures are from ``signoff sim`` with
 ``--samples 0`` on the circuit of commit 3119f2d, with hound_ladder extracted from its drawn layout; the mismatch
-figures, ``trim``, ``drift`` and the CI time are from the whole CI run that ``README.md`` names. The model's rows
-(R17) are from ``signoff sim signoff/hound.toml model`` at each corner on the working tree of 2026-12-25 on top of
-commit 8759a3f, and R18's runs are listed in ``doc/crossings.rst``.
+figures, ``trim``, ``drift``, the model's rows (R17) and the CI time are from the whole CI run that ``README.md``
+names (commit 279ccd2), and R18's runs are listed in ``doc/crossings.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -242,13 +241,13 @@ commit 8759a3f, and R18's runs are listed in ``doc/crossings.rst``.
        stage from node3 and from vref to drive (``stage``), the pair's tanh (``pair_iv``), the chain's ratio at
        every code (``chain``) and I_PTAT from a short transient of hound_ref (``ref_short``). Every pair is
        compressed at its own amplitude, and vref's pick-up from node 1 is kept. The static tanh alone still lands
-       3.7 % low at tt, and the large-signal ladder is calibrated twice, the second time at the loop's own
-       operating point and third harmonic (``doc/failures.rst``).
+       3.7 % low at tt, so the first pair's large-signal admittance is calibrated on one run of the ladder
+       (``ladder_ls``) at the loop's own operating point and third harmonic (``doc/failures.rst``).
      - Project rows on ``model`` (at most 0.5 % at every corner): critical gain 0.11, 0.04 and 0.17 %, 180 degree
-       frequency 0.11, 0.07 and 0.15 %, loop gain at code 0 0.03, 0.05 and 0.12 %, at code 15 0.18, 0.42 and
-       0.01 % at tt, slow and fast. Then ``model_agreement`` (at most 3 %): 0.16 % at tt, 2.02 % at slow and
-       1.01 % at fast, where the excess gain is lowest. Tests of the model code with known answers are in
-       ``tests/test_model.py``.
+       frequency 0.11, 0.07 and 0.15 %, loop gain at code 0 0.03, 0.05 and 0.12 %, at code 15 0.18, 0.43 and
+       0.01 % at tt, slow and fast. Then ``model_agreement`` (at most 3 %): 0.73 % at tt, 0.45 % at slow and
+       0.56 % at fast, where the excess gain is lowest. ``reach`` at the 60 samples: worst 1.48 %. Tests of the
+       model code with known answers are in ``tests/test_model.py``.
    * - R18
      - With the clock held low for 100 us while running, the reference collapses and the oscillator restarts
        without the release hold.

@@ -206,10 +206,12 @@ The describing function of the tanh alone missed the large-signal ladder
   response to it is 2 % higher than to a pure sine (ladder bench, 0.534 V at 10.003 kHz, with and without the
   loop's third harmonic: node3 0.02243 against 0.02197 of drive). The model's own third-harmonic balance moves
   it by only 0.3 %.
-  Fix: the model calibrates the ladder twice. The first solution gives the operating point and the drive's
-  third harmonic, the ladder bench is run again with exactly that drive, and its fundamentals replace the
-  calibration. ``model`` then agrees with the transistor run within 0.16 % at tt, 2.0 % at slow and 1.0 % at
-  fast.
+  Fix: the first solution, on every pair's tanh alone and the model's own third harmonic, gives the operating point
+  and the drive's third harmonic. ``ladder_ls`` drives the ladder with exactly that, and the first pair's extra
+  admittance and vref's pick-up are fitted to its fundamentals. ``model`` then agrees with the transistor run
+  within 0.73 % at tt, 0.45 % at slow and 0.56 % at fast (CI run of commit 279ccd2). Calibrating twice, first on a
+  pure 10 kHz sine, gave 0.09, 0.83 and 0.53 % (CI run of commit bd66550) but cost a ladder run in every reach
+  sample.
 
 The ladder bench's fundamentals were off by vref's DC level
   Seen: the cosine parts of drive and vref from the large-signal run differed from ngspice's own ``fourier`` by
@@ -217,3 +219,43 @@ The ladder bench's fundamentals were off by vref's DC level
   Cause: the averaging window is two periods only to within a time step, and the products still held the nodes'
   0.9 V of DC.
   Fix: vref's level is held by a slow filter and taken off each node before the products.
+
+The first reach runs lost four slow samples
+  Seen: the 20 mismatch samples at slow gave four runs with no figure ("no sign change" in the zero-phase search)
+  and others near 8.6 kHz at code 8, against 9.5 kHz for nominal devices.
+  Cause: the ladder's large-signal run stopped at 0.5 ms while its two-period window, taken at the model's first
+  frequency just under 10 kHz, ended after 0.5 ms, so the fundamentals were wrong; and near the top of the search
+  a heavily compressed loop lags past 180 degrees, which wrapped to +180.
+  Fix: the run covers two periods down to 5 kHz, the model refuses an operating point outside 5 to 20 kHz, and
+  the loop's phase is taken between -270 and +90 degrees. The next run of all 60 samples had every figure, the
+  worst 1.50 %.
+
+CI ran 37 minutes with the model
+  Seen: the first whole CI run with the model, reach and the flow took 37 minutes and 242 CPU-minutes.
+  Cause: reach's 63 runs took about 43 s each, most of it the reference's transient and two large-signal ladder
+  runs, and they held the job slots ahead of ``osc``; a long flow run of its own shared the machine.
+  Fix: one large-signal calibration instead of two, the chain's codes in one DC sweep, the pair's describing
+  function in its own bench and a coarser stage table, about 37 s a run (``doc/cpu_time.rst``).
+
+No plotting package for the datasheet
+  Seen: ``scripts/plot_osc.py`` fails here, because matplotlib is not installed.
+  Fix: the new plots are drawn as ImageMagick vector graphics (``scripts/mvg_plot.py``) and rendered by
+  ``magick``. ImageMagick's own SVG reader dropped polylines, rotated text and dashes, so the scripts write its
+  vector format directly, where a bare ``stroke-dasharray`` is a parse error and ``stroke-dasharray none`` works.
+
+No meter for I_PTAT in the whole circuit
+  Seen: the clock-gap runs needed I_PTAT, but vbn is internal to hound and the extracted ladder's diode has no
+  fixed device name.
+  Fix: the bench reads the drain current of the reference's vbn leg cascode, which feeds the ladder's diode. Its
+  sign is positive; the first try negated it and printed -22 nA.
+
+A slow cycle after a clock gap counted as a lost swing
+  Seen: the first recovery rule flagged a full-size but long cycle after the 100 us gap.
+  Cause: any cycle longer than 1.5 periods counted as out of tolerance.
+  Fix: the swing's recovery and the frequency's recovery are judged apart.
+
+The stock flow's tools stand in for missing ones
+  Seen: the flow still ran with PATH cut to /usr/bin and /bin.
+  Cause: OpenROAD-flow-scripts falls back to its own yosys and openroad under its install folder.
+  Fix: none needed; the flow script's failure path was tested with a wrong PDK_ROOT instead, and it exits 1 with
+  the log's last lines.

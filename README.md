@@ -39,12 +39,14 @@ RTL under Icarus through d_cosim, and the power-down bench runs its Yosys netlis
 
 ## Results
 
-Every figure in the table below is from one run, the whole CI run (`.ci/run` on a clean clone) of commit 3119f2d.
-hound_ladder is drawn (`layout/hound_ladder.tcl`, built by `make layout`) and every figure that simulates it uses
-the netlist that signoff extracts from that layout, with capacitance. The other blocks are simulated from their
-schematics with estimated wire loads, and the controller runs as RTL under Icarus (as kit cells in `powerdown`).
-Corners are tt 1.8 V 27 C, slow (ss, res and cap high) 1.62 V 0 C and fast (ff, res and cap low) 1.98 V 70 C. The
-mismatch rows use fixed-seed samples.
+Every figure in the table below is from one run, the whole CI run (`.ci/run` on a clean clone) of commit 279ccd2,
+unless the row says otherwise. hound_ladder is drawn (`layout/hound_ladder.tcl`, built by `make layout`) and every
+figure that simulates it uses the netlist that signoff extracts from that layout, with capacitance. The other blocks
+are simulated from their schematics with estimated wire loads, and the controller runs as RTL under Icarus (as kit
+cells in `powerdown`). Corners are tt 1.8 V 27 C, slow (ss, res and cap high) 1.62 V 0 C and fast (ff, res and cap
+low) 1.98 V 70 C. The mismatch rows use fixed-seed samples. `signoff run` ends SIGNOFF PASS on both configurations,
+`signoff/hound.toml` and `signoff/ladder.toml`, and `signoff/pending` is empty. The one row of the specification
+that is missed is the stretch row on THD, which gates nothing (design review R13).
 
 ![hound_ladder as drawn](doc/ladder_layout.png)
 
@@ -52,54 +54,73 @@ The ladder's layout (above, about 170 by 248 um) holds the three 31 um MIM squar
 their own p-wells over one deep n-well, and the bias array of 165 units with its cascodes and trim switches. The
 picture is rendered from the built layout by `make plot-layout` (`scripts/plot_layout.py`).
 
-![Output at tt, code 8](doc/osc_tt.png)
-
-The output plot is made by `python3 scripts/plot_osc.py` (it needs matplotlib) from the waveform of `osc` at tt
-in the CI run of commit 3119f2d.
-
-| Figure | Limit | tt | slow | fast | Bench | Ladder |
+| Figure | Limit | tt | slow | fast | Bench | Source |
 |---|---|---|---|---|---|---|
-| Frequency at code 8 | 8.5 to 12.5 kHz | 10.00 kHz | 9.54 kHz | 10.59 kHz | osc | extracted |
-| Frequency at code 8, eight mismatch samples | 8.5 to 12.5 kHz | 9.62 to 10.34 kHz (sigma 2.3 %) | | | osc | extracted |
-| Frequency at code 8, 27 C and 1.8 V on the corner's process | | 10.00 kHz | 9.48 kHz | 10.64 kHz | trim | extracted |
-| Frequency error after one-point trim | at most 6 % | 0.03 % (code 8) | 0.02 % (code 10) | 0.37 % (code 6) | trim | extracted |
-| Drift at code 8, 0 to 70 C | at most 800 ppm/C at tt | 70 ppm/C | | | drift | extracted |
+| Frequency after one-point trim, error from 10 kHz | at most 6 % | 0.03 % (code 8) | 0.02 % (code 10) | 0.37 % (code 6) | trim | extracted |
+| Drift at code 8, 0 to 70 C | at most 800 ppm/C at tt | 70 ppm/C |  |  | drift | extracted |
+| Best code's error before trim, 20 samples a corner | at most 2 % | worst 1.48 % over the 60 |  |  | reach | model |
 | Wake-up from enable | at most 3 ms | 0.77 ms | 0.67 ms | 0.87 ms | osc | extracted |
 | Swing into 10 pF | at least 200 mVpp | 886 mVpp | 898 mVpp | 879 mVpp | osc | extracted |
-| Swing, eight mismatch samples | at least 200 mVpp | 834 to 925 mVpp | | | osc | extracted |
-| THD at out (not a row; the stretch row is the model's) | -30 dBc goal | -28.1 dBc | -27.6 dBc | -29.1 dBc | osc | extracted |
-| Active power | at most 20 uW at tt | 18.0 uW | | | osc | extracted |
-| Power-down current | at most 100 nA at fast | | | 4.24 nA | powerdown | extracted |
+| Swing, eight mismatch samples | at least 200 mVpp | 834 to 925 mVpp |  |  | osc | extracted |
+| Active power | at most 20 uW at tt | 18.0 uW |  |  | osc | extracted |
+| Power-down current | at most 100 nA at fast |  |  | 4.24 nA | powerdown | extracted |
+| Model against transistors, frequency at code 8 | at most 3 % | 0.73 % | 0.45 % | 0.56 % | model | model and extracted |
+| THD at out (stretch row) | at most -30 dBc | -27.5 dBc | -27.2 dBc | -28.2 dBc | model | model |
+| THD at out, transistors (not a row) |  | -28.1 dBc | -27.6 dBc | -29.1 dBc | model | extracted |
+| Frequency at code 8 | 8.5 to 12.5 kHz | 10003 Hz | 9542 Hz | 10594 Hz | osc | extracted |
+| Frequency at code 8, eight mismatch samples | 8.5 to 12.5 kHz | 9618 to 10340 Hz |  |  | osc | extracted |
+| Frequency at code 8, 27 C and 1.8 V on the corner's process (not a row) |  | 10003 Hz | 9481 Hz | 10637 Hz | trim | extracted |
 | Op-amp phase margin, lesser of its two loops | at least 60 deg | 77.4 deg | 78.2 deg | 69.1 deg | loop | extracted |
-| Op-amp GBW | at least 1.5 MHz | 4.41 MHz | 4.30 MHz | 4.55 MHz | loop | none |
-| Pair phase margin | at least 60 deg | 112.0 deg | 112.1 deg | 112.0 deg | pair | none (schematic pair) |
-| Reference start-up to 2 % | at most 500 us | 200 us | 185 us | 210 us | startup | none |
-| Ladder's critical gain at code 8 | at most 33 | 30.70 | 31.03 | 30.55 | ladder (signoff/ladder.toml) | extracted |
-| Loop gain at 180 deg, code 0 / code 15 | at least 1.10 | 1.33 / 1.24 | 1.42 / 1.35 | 1.24 / 1.14 | loopgain | extracted |
-| Loop's 180 deg frequency at code 8 over supply, I_PTAT held | at most 1 % (goal 0.5 %) | 0.47 % | 0.55 % | 0.40 % | loopgain | extracted |
-| I_PTAT over supply | at most 1 % (goal 0.5 %) | 0.070 % | 0.041 % | 0.060 % | startup | none |
+| Op-amp gain-bandwidth | at least 1.5 MHz | 4.41 MHz | 4.30 MHz | 4.55 MHz | loop | schematic |
+| Pair phase margin | at least 60 deg | 112.0 deg | 112.1 deg | 112.0 deg | pair | schematic |
+| Reference start-up to 2 % | at most 500 us | 200 us | 185 us | 210 us | startup | schematic |
+| Ladder's critical gain at code 8 (signoff/ladder.toml) | at most 33 | 30.70 | 31.02 | 30.55 | ladder | extracted |
+| Loop gain at zero phase, code 0 / code 15 | at least 1.10 | 1.33 / 1.24 | 1.42 / 1.35 | 1.24 / 1.14 | loopgain | extracted |
+| Loop's zero-phase frequency over supply, I_PTAT held | at most 1 % (goal 0.5 %) | 0.47 % | 0.55 % | 0.40 % | loopgain | extracted |
+| I_PTAT over supply | at most 1 % (goal 0.5 %) | 0.070 % | 0.041 % | 0.060 % | startup | schematic |
 | Bias chain's ratio at code 8, sigma/mean of 20 samples | at most 2 % | 0.90 % | 0.97 % | 0.84 % | chain | extracted |
+| Model against the AC benches, critical gain | at most 0.5 % | 0.11 % | 0.04 % | 0.17 % | model | model and extracted |
+| Model against the AC benches, 180 degree frequency | at most 0.5 % | 0.11 % | 0.07 % | 0.15 % | model | model and extracted |
+| Model against the AC benches, loop gain, code 0 | at most 0.5 % | 0.03 % | 0.05 % | 0.12 % | model | model and extracted |
+| Model against the AC benches, loop gain, code 15 | at most 0.5 % | 0.18 % | 0.43 % | 0.01 % | model | model and extracted |
+| Controller's bench failures and unknown outputs after reset | none | 0 and 0 |  |  | logic | RTL |
+| Controller's worst setup and hold slack, slow and fast Liberty | at least 0 | 4994.8 ns and 0.208 ns |  |  | flow | routed |
+| Controller's routing and DRC violations | none | 0 |  |  | flow | routed |
 
-The last four rows and the loop's phase margin through the ladder are the project's own rows in
-`signoff/hound.toml`; the others are the specification's. The controller's bench and reset test pass (no failures,
-no unknown outputs). `signoff run signoff/ladder.toml` ends SIGNOFF PASS (DRC clean in the kit's KLayout deck and
-Magic's full rules, LVS matched, the critical gain met on the extracted ladder at every corner, and the planted
-layout fault caught). `signoff run signoff/hound.toml` ends SIGNOFF OPEN, with only the rows of
-`signoff/pending` open: the model's rows, pre-trim reach, the controller's flow and the model's planted fault, which
-are not built yet. The five crossings of `doc/crossings.rst` were run outside CI.
+The model's small-signal rows, the loop-gain rows, the stage's margin through the ladder, the supply rows and the
+chain's spread are the project's own rows in `signoff/hound.toml`; the others are the specification's.
+`signoff/ladder.toml` also holds DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction of the drawn
+ladder and its planted layout fault. The three other planted faults, each caught in CI, are in `signoff/hound.toml`:
+the op-amp without its nulling resistor (caught by the op-amp's margin), the controller's counter with a synchronous
+clear (caught by the logic bench) and the bias array with its 4-unit trim groups drawn as 8 units (caught by the
+model's reach at fast: 6 % from 10 kHz at the best code). The five crossings of `doc/crossings.rst` and the
+clock-gap runs of design review R18 were run outside CI.
 
-The AC benches (`loop`, `loopgain`, `pair`, and also `ladder` and `chain`) bias the loop from a PTAT stand-in
+The AC benches (`loop`, `loopgain`, `pair`, `ladder`, `chain`, `stage`, `noise`) bias the loop from a PTAT stand-in
 (`benches/standin_bias.inc`) in place of hound_ref, because ngspice cannot linearise around the switched-capacitor
 reference. The stand-in is set at each corner to the current that hound_ref settles to there in its own transient
 (the `startup` bench): it is proportional to absolute temperature and to the MIM's capacitance per area, from
-22.07 nA at tt. At the three corners it lies within 0.3 % of the figure of `startup` in the CI run (22.07,
-22.56 and 22.29 nA, read from `chain` on nominal devices as its tail current over its ratio, against 22.07, 22.62
-and 22.27 nA). Every figure those benches give is also exercised in transient by `osc` and `trim` with the
-reference itself.
+22.07 nA at tt. At the three corners it lies within 0.3 % of the figure of `startup` in the CI run. The model
+scales every pair to the I_PTAT of `ref_short`, a short transient of hound_ref itself, and every figure of the
+AC benches is also exercised in transient by `osc` and `trim` with the reference itself.
 
-Rows that are not met yet, and parts of the specification that are not built yet, are listed with their reasons in
-`signoff/pending`. CPU times are in `doc/cpu_time.rst`, the crossings in `doc/crossings.rst`, the design review in
-`doc/design_review.rst` and the failures met on the way in `doc/failures.rst`.
+## The model
+
+`model/` predicts frequency, amplitude, THD and wake-up from block benches run at the same corner and mismatch sample,
+and runs the one-point trim search. The loop is solved by describing function: the ladder's node admittances come
+from the extracted ladder at codes 0, 8 and 15 (`ladder`), the stage from node3 and from vref to drive from `stage`,
+each pair's tanh from `pair_iv`, the chain's ratio at every code from `chain` and I_PTAT from `ref_short`. Every pair
+is compressed at its own amplitude. The first pair's admittance beyond its tanh is calibrated on one large-signal
+run of the ladder (`ladder_ls`) at the loop's own operating point and third harmonic, because the tanh alone lands
+3.7 % low (`doc/failures.rst`). The nonlinear ladder is also integrated in time from the release step for THD and
+wake-up, and `.noise` of the opened loop gives phase-noise and jitter estimates, labelled as such.
+
+| Bench | Runs | Prints |
+|---|---|---|
+| `model` | the block benches at the corner, the model, one transistor run at code 8 | `freq_error_pct` (row model_agreement), `thd_dbc` (stretch row), the R17 checks, pull, wake-up and noise estimates |
+| `reach` | the block benches at 27 C and 1.8 V on the corner's process, the model at every code | `best_error_pct` (row trim_reach, 20 samples at each corner), the model's trim search |
+
+In the CI run the model gives 10077, 9585, 10653 Hz at code 8 at tt, slow and fast, against 10003, 9542, 10594 Hz from the transistor run in the same bench, with a predicted swing of 890, 915, 883 mVpp against 886, 898, 880 mVpp and a pull of -26.3, -30.6, -21.2 % from the small-signal zero-phase frequency. The model's code and neighbour search picks the same codes as `trim` on transistors. Its tests, with known answers, are in `tests/test_model.py`.
 
 ## Getting started
 
@@ -111,11 +132,29 @@ Two commands do all the set-up on a fresh machine with the tools below installed
 `make sim` builds the controller for Icarus and the ladder's layout, and runs the `osc` bench once at tt on
 nominal devices; on a fresh clone of commit 3119f2d it took 191 s of wall time and 190 s of CPU on one core.
 
+Longer runs are make targets outside CI, and their results are recorded in the documents:
+
+| Target | Runs | Recorded in |
+|---|---|---|
+| `make flow` | the controller through the stock OpenROAD flow, alone | the `flow` rows |
+| `make plots` | `osc`, `freq_temp` and `codes` at tt, and the datasheet's plots | `doc/datasheet.md` |
+| `make clock-gap` | the whole circuit with the clock held low for 20, 100 and 500 us | `doc/crossings.rst` |
+| `make plot-layout` | the ladder's layout picture | `doc/ladder_layout.png` |
+
+One bench at one corner runs with, for example, `signoff sim signoff/hound.toml model --corner slow --samples 0`.
+The datasheet's own benches are in `datasheet/hound.toml` and the crossings in `crossings/hound.toml`.
+
 ## Sign-off
 
 The project needs the `signoff` command installed on the machine, with ngspice 45 (with d_cosim), Icarus Verilog,
-Yosys, Python 3 with numpy and pytest, and the sky130A kit under `PDK_ROOT`. `signoff run signoff/hound.toml` runs
-every bench at every corner and holds each figure to the locked limits in `signoff/hound.limits.toml`. Its last line
-is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending
-list, so the design is not signed off yet. `.ci/run` installs what it uses, builds everything from source, runs
-`make test` with an empty HOME and prints `signoff/pending`.
+Yosys, OpenROAD-flow-scripts (under `FLOW_HOME`) with KLayout, Python 3 with numpy and pytest, and the sky130A kit
+under `PDK_ROOT`. The plots outside CI need ImageMagick (`magick`); `scripts/plot_osc.py` alone needs matplotlib,
+which this machine does not have, so `doc/osc_tt.png` is kept from commit 3119f2d. `signoff run
+signoff/hound.toml` runs every bench at every corner and holds each figure to the locked limits in
+`signoff/hound.limits.toml`. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is on the pending list, so the design is not signed off yet. `.ci/run` installs what it
+uses, builds everything from source, runs `make test` with an empty HOME and prints `signoff/pending`.
+
+CPU times are in `doc/cpu_time.rst`, the crossings in `doc/crossings.rst`, the design review in
+`doc/design_review.rst`, the failures met on the way in `doc/failures.rst` and the integrator's figures in
+`doc/datasheet.md`.

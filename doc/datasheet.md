@@ -10,7 +10,7 @@ supply of 1.62 to 1.98 V over 0 to 70 C, draws 18 uW, and has a power-down input
 All figures below come from simulation in ngspice 45 with the sky130A models. The ladder core (hound_ladder) is
 drawn and its figures use the netlist extracted from its layout, with capacitance; the other blocks are simulated
 from their schematics with estimated wire loads. Each figure names the run that made it. "CI run" means the run of
-`.ci/run` on a clean clone of commit @CI_COMMIT@ (`doc/cpu_time.rst`).
+`.ci/run` on a clean clone of commit 279ccd2 (`doc/cpu_time.rst`).
 
 ## Block diagram
 
@@ -29,9 +29,9 @@ from their schematics with estimated wire loads. Each figure names the run that 
                                                   drive --> hound_outbuf --> out (10 pF)
 ```
 
-The op-amp and its resistors invert node3 with a gain of 56, which is about 1.3 times what the loaded ladder needs
-at its 180 degree point. The first pair's tanh compression absorbs the excess, so the output settles near 0.9 Vpp
-without any amplitude control loop.
+The follower and the inverting stage (Rf/Rin = 56) give node3 a gain of about 46 back to drive. The loop's
+small-signal gain at its zero-phase frequency is then 1.14 to 1.42 over corners and codes, and the first pair's tanh
+compression absorbs the excess, so the output settles near 0.9 Vpp without any amplitude control loop.
 
 ![hound_ladder as drawn](ladder_layout.png)
 
@@ -51,8 +51,8 @@ switches (`make plot-layout`).
 | out | output | sine about vdd/2 | the oscillator through a native follower, into up to 10 pF |
 | ready | output | CMOS | high 512 clocks after run, when the amplitude has long settled; low in power-down |
 
-The trim pins are static. Change them only while en is low, or expect the output to settle again for about a
-millisecond.
+The trim pins are meant to be static. A change of code while the oscillator runs was not simulated, so change
+them while en is low.
 
 ## Electrical characteristics
 
@@ -61,15 +61,54 @@ capacitor corners at 1.62 V and 0 C, fast is ff with low resistor and capacitor 
 figures are over fixed-seed samples. "Extracted" means the whole circuit with the ladder's extracted layout; "model"
 means the Python model fed by block benches at the same corner; "schematic" means a block bench on schematics.
 
-@ELECTRICAL_TABLE@
+| Row | Limit | tt | slow | fast | Bench | Source |
+|---|---|---|---|---|---|---|
+| Frequency after one-point trim, error from 10 kHz | at most 6 % | 0.03 % (code 8) | 0.02 % (code 10) | 0.37 % (code 6) | trim | extracted |
+| Drift at code 8, 0 to 70 C | at most 800 ppm/C at tt | 70 ppm/C |  |  | drift | extracted |
+| Best code's error before trim, 20 samples a corner | at most 2 % | worst 1.48 % over the 60 |  |  | reach | model |
+| Wake-up from enable | at most 3 ms | 0.77 ms | 0.67 ms | 0.87 ms | osc | extracted |
+| Swing into 10 pF | at least 200 mVpp | 886 mVpp | 898 mVpp | 879 mVpp | osc | extracted |
+| Swing, eight mismatch samples | at least 200 mVpp | 834 to 925 mVpp |  |  | osc | extracted |
+| Active power | at most 20 uW at tt | 18.0 uW |  |  | osc | extracted |
+| Power-down current | at most 100 nA at fast |  |  | 4.24 nA | powerdown | extracted |
+| Model against transistors, frequency at code 8 | at most 3 % | 0.73 % | 0.45 % | 0.56 % | model | model and extracted |
+| THD at out (stretch row) | at most -30 dBc | -27.5 dBc | -27.2 dBc | -28.2 dBc | model | model |
+| THD at out, transistors (not a row) |  | -28.1 dBc | -27.6 dBc | -29.1 dBc | model | extracted |
+| Frequency at code 8 | 8.5 to 12.5 kHz | 10003 Hz | 9542 Hz | 10594 Hz | osc | extracted |
+| Frequency at code 8, eight mismatch samples | 8.5 to 12.5 kHz | 9618 to 10340 Hz |  |  | osc | extracted |
+| Frequency at code 8, 27 C and 1.8 V on the corner's process (not a row) |  | 10003 Hz | 9481 Hz | 10637 Hz | trim | extracted |
+| Op-amp phase margin, lesser of its two loops | at least 60 deg | 77.4 deg | 78.2 deg | 69.1 deg | loop | extracted |
+| Op-amp gain-bandwidth | at least 1.5 MHz | 4.41 MHz | 4.30 MHz | 4.55 MHz | loop | schematic |
+| Pair phase margin | at least 60 deg | 112.0 deg | 112.1 deg | 112.0 deg | pair | schematic |
+| Reference start-up to 2 % | at most 500 us | 200 us | 185 us | 210 us | startup | schematic |
+| Ladder's critical gain at code 8 (signoff/ladder.toml) | at most 33 | 30.70 | 31.02 | 30.55 | ladder | extracted |
+| Loop gain at zero phase, code 0 / code 15 | at least 1.10 | 1.33 / 1.24 | 1.42 / 1.35 | 1.24 / 1.14 | loopgain | extracted |
+| Loop's zero-phase frequency over supply, I_PTAT held | at most 1 % (goal 0.5 %) | 0.47 % | 0.55 % | 0.40 % | loopgain | extracted |
+| I_PTAT over supply | at most 1 % (goal 0.5 %) | 0.070 % | 0.041 % | 0.060 % | startup | schematic |
+| Bias chain's ratio at code 8, sigma/mean of 20 samples | at most 2 % | 0.90 % | 0.97 % | 0.84 % | chain | extracted |
+| Model against the AC benches, critical gain | at most 0.5 % | 0.11 % | 0.04 % | 0.17 % | model | model and extracted |
+| Model against the AC benches, 180 degree frequency | at most 0.5 % | 0.11 % | 0.07 % | 0.15 % | model | model and extracted |
+| Model against the AC benches, loop gain, code 0 | at most 0.5 % | 0.03 % | 0.05 % | 0.12 % | model | model and extracted |
+| Model against the AC benches, loop gain, code 15 | at most 0.5 % | 0.18 % | 0.43 % | 0.01 % | model | model and extracted |
+| Controller's bench failures and unknown outputs after reset | none | 0 and 0 |  |  | logic | RTL |
+| Controller's worst setup and hold slack, slow and fast Liberty | at least 0 | 4994.8 ns and 0.208 ns |  |  | flow | routed |
+| Controller's routing and DRC violations | none | 0 |  |  | flow | routed |
 
-THD is a stretch row of the specification and is missed: the model gives @THD_MODEL@ and the transistors
-@THD_TRANSISTORS@ at tt, slow and fast. The cause is the heavy compression that absorbs an excess loop gain of 1.14
+THD is a stretch row of the specification and is missed: the model gives -27.5, -27.2, -28.2 dBc and the transistors
+-28.1, -27.6, -29.1 dBc at tt, slow and fast. The cause is the heavy compression that absorbs an excess loop gain of 1.14
 to 1.42 (design review R13 in `doc/design_review.rst`).
 
 Noise is not simulated in transient (ngspice has no periodic noise analysis). The model turns the `.noise` density
-of the opened loop into phase noise with Leeson's formula, using the loop's own phase slope as its Q. These are
-estimates: @NOISE@.
+of the opened loop at the op-amp's output into phase noise with Leeson's formula, with the loop's own phase slope as
+its Q, and into period jitter for white noise. These are estimates, from the `model` bench in the CI run:
+
+| Estimate | tt | slow | fast |
+|---|---|---|---|
+| Loop noise at drive, opened (nV/rtHz) | 16887 | 15779 | 18608 |
+| Loaded Q | 0.72 | 0.71 | 0.71 |
+| Phase noise at 100 Hz (dBc/Hz) | -56 | -57 | -54 |
+| Phase noise at 1 kHz (dBc/Hz) | -76 | -77 | -74 |
+| Period jitter, rms (ns) | 159 | 149 | 174 |
 
 ## Wake-up and ready
 
@@ -81,10 +120,10 @@ The controller counts clock cycles from en, so its timing is in clocks and scale
 | release rises: drive is let go from vss and the loop starts | 130 | 0.65 ms |
 | ready rises | 514 | 2.57 ms |
 
-The reference settles to within 2 % of its current in @SETTLE@ us (slow, tt, fast) after run. Release then steps
+The reference settles to within 2 % of its current in 185, 200, 210 us (slow, tt, fast) after run. Release then steps
 drive from vss to its working level, and the step starts the oscillation at close to its final amplitude. Wake-up,
-from en to the swing within 10 % of its final value, is @WAKEUP@ ms at tt, slow and fast (limit 3 ms, extracted,
-CI run). The model, which integrates the nonlinear ladder in time from the release step, predicts @WAKEUP_MODEL@ ms.
+from en to the swing within 10 % of its final value, is 0.77, 0.67, 0.87 ms at tt, slow and fast (limit 3 ms, extracted,
+CI run). The model, which integrates the nonlinear ladder in time from the release step, predicts 0.67, 0.67, 0.88 ms.
 ready therefore comes about 1.8 ms after the output has settled.
 
 ![Wake-up at tt](wakeup_tt.png)
@@ -98,16 +137,17 @@ lands nearer 10 kHz. The `trim` bench does exactly this on transistors, and the 
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-@CODE_TABLE@
+| model (Hz) | 7991 | 8250 | 8509 | 8769 | 9029 | 9290 | 9552 | 9814 | 10077 | 10340 | 10605 | 10869 | 11134 | 11401 | 11668 | 11934 |
+| transistors (Hz) | 7996 |  |  |  |  |  |  |  | 10003 |  |  |  |  |  |  | 11778 |
 
 The model's figures are from the `reach` bench at tt on nominal devices in the CI run. The transistor figures at
 codes 0, 8 and 15 are from `signoff sim datasheet/hound.toml codes --corner tt --samples 0` (three whole-circuit runs)
-on commit @CODES_COMMIT@, whose circuit is the CI run's. The step is 3.2 % at code 0 and 2.0 % at code 15, so the
-best code lands within 1.6 % of 10 kHz wherever the untrimmed frequency falls inside the range.
+on commit 8759a3f, whose circuit is the CI run's. In the model the step is 3.2 % at code 0 and 2.3 % at code 15,
+so the best code lands within 1.6 % of 10 kHz wherever the untrimmed frequency falls inside the range.
 
 ![Frequency against code at tt](codes_tt.png)
 
-After the trim, the frequency stays within @TRIMMED@ % of 10 kHz at tt, slow and fast (limit 6 %, CI run). At a
+After the trim, the frequency stays within 0.37 % of 10 kHz at tt, slow and fast (limit 6 %, CI run). At a
 fixed code it moves about 70 ppm/C on typical process:
 
 ![Frequency against temperature at tt](freq_temp_tt.png)
@@ -122,28 +162,27 @@ inside the macro even with clk running.
 
 | Block or pin | In power-down |
 |---|---|
-| hound_ref | off, vbn and ibias held at vss, so every bias leg is off |
-| hound_divider | off, vref floats towards vss |
+| hound_ref | off, with vbn held at vss, so the ladder's tails carry no current |
+| hound_divider | the string's foot switch is open, so it draws no current and vref rises to vdd |
 | followers and output buffer | headers off |
 | drive | held at vss by the start hold |
 | out | pulled to vss through a weak device (W/L 0.42/1) |
 | ready | low |
 | clk, trim0 to trim3 | gate loads only |
 
-The supply current in power-down with the clock running is @PD_CURRENT@ nA at fast (limit 100 nA at fast and 70 C,
+The supply current in power-down with the clock running is 4.24 nA at fast (limit 100 nA at fast and 70 C,
 CI run), at code 15 with every trim switch on. en rising starts the wake-up above from a cold state.
 
 ## Clock
 
-The clock must be a full-swing square wave at 200 kHz with edges of a few nanoseconds; the benches drive it through
-1 kohm with 5 ns edges. The frequency of the output is proportional to the clock's, so clock accuracy goes straight
+The clock must be a full-swing square wave at 200 kHz; the benches drive it through 1 kohm with 5 ns edges. The frequency of the output is proportional to the clock's, so clock accuracy goes straight
 into the frequency before trim.
 
 The clock must run while en is high. The bias current is the switched capacitor's, so it decays when the clock
 stops: in a whole-circuit run at tt with the clock held low for 20, 100 and 500 us, I_PTAT fell to 20.3, 10.1 and
 2.0 nA from 22.1 nA, and the output's swing and frequency were disturbed for up to 0.6 ms after the clock returned
 (`doc/crossings.rst`, `make clock-gap` on commit 89f0dc9). ready does not fall during a gap, so it does not report
-the disturbance. After any gap in the clock, cycle en (low for at least one clock period) and wait for ready. Only
+the disturbance. After any gap in the clock, cycle en and wait for ready. Only
 tt was run, so slow and fast are not characterised.
 
 ## Output waveform
