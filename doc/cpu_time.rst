@@ -235,3 +235,77 @@ the time that a run shared the cores with the others. signoff runs eight simulat
      - 2 or less
 
 ``trim`` sets the length of the run: its second round of runs can only start once code 8 has been measured.
+
+With the model, reach and the flow
+----------------------------------
+
+The model adds two command benches. ``reach`` runs at each corner's process at 27 C and 1.8 V for nominal devices and
+20 mismatch samples, 63 runs in all. Each run does the block benches in turn and then the model at every code. One
+run at tt on an idle machine (working tree of 2026-12-25 on top of commit 60b2afc) took 36.9 s of wall time and
+35.9 s of CPU: 15 s for ``ref_short`` (the reference's 450 us from a discharged state, where the switched
+capacitor's edges set the time step), about 2 s each for ``pair_iv``, ``chain`` and ``stage``, 3 s each for
+``ladder`` and the large-signal ``ladder_ls`` at the operating point, and the rest for the model. ``model`` runs
+the same block benches at the corner, ``loopgain`` and ``noise``, beside one 2.5 ms transistor run at code 8, which
+sets its length. ``flow`` took 55 s of wall time and 64 s of CPU alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Whole CI run, clean clone, empty HOME
+     - Wall time
+     - CPU, user plus system
+     - Note
+   * - commit bd66550
+     - 36:58
+     - 14766 s
+     - two large-signal ladder runs in each model; a long serial sign-off run shared the machine
+   * - commit 279ccd2
+     - 31:48
+     - 14117 s
+     - one large-signal ladder run; the figures in ``README.md`` and ``doc/datasheet.md``
+   * - commit 58be51e
+     - 26:41
+     - 12060 s
+     - ``trim`` runs only the chosen code at the corner, two runs at a time, and ``drift`` two at a time;
+       every figure of the tables in ``README.md`` and ``doc/datasheet.md`` came out the same as in the run of
+       279ccd2
+
+signoff takes its rows in the order of the locked limits, so the 63 runs of ``reach`` (the third row) hold most of
+the eight job slots before ``osc`` starts. In the run of commit 279ccd2 the run folders spanned, first file to last:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Longest run folder (s)
+     - Sum of run folders (s)
+   * - trim
+     - 3
+     - 1228 (slow)
+     - 3536
+   * - osc
+     - 11
+     - 655
+     - 4785
+   * - model
+     - 3
+     - 556
+     - 1465
+   * - drift
+     - 1
+     - 494
+     - 494
+   * - reach
+     - 63
+     - 76
+     - 3280
+   * - startup, chain (60), flow, powerdown, loopgain, loop, pair, logic
+     - 3, 60, 1, 1, 3, 3, 3, 1
+     - 61 or less
+     - 423 together
+
+The spans include the time that a run waited for a core, since the command benches ran more than one simulation
+of their own beside signoff's eight slots, up to about 15 at once. With ``trim`` and ``drift`` at two runs at a
+time the load stayed near 8 to 10, ``trim``'s longest folder (slow) spanned 1194 s, and the spec check of
+``signoff/hound.toml`` took 1520 s against 2107 s before.

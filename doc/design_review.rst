@@ -261,5 +261,9 @@ names (commit 279ccd2), and R18's runs are listed in ``doc/crossings.rst``.
    * - R19
      - The model's runs, reach over 60 samples and the flow would push CI past 30 minutes.
      - medium
-     - As R14. Reach and the model come with the model.
-     - The whole CI run in ``doc/cpu_time.rst`` (958 s). The model's runs, reach and the flow are not in it yet.
+     - As R14, and reach's I_PTAT from a short transient of hound_ref alone (``ref_short``), one large-signal
+       ladder run a model, the chain's codes in one DC sweep, and the model fault aimed at reach on nominal
+       devices (three runs). ``trim`` runs only the chosen code at the corner, and ``trim`` and ``drift`` run two
+       simulations at a time, so that the machine keeps about one simulation a core.
+     - The whole CI run of commit 58be51e on 8 cores: 26:41 of wall time and 12060 s of CPU
+       (``doc/cpu_time.rst``), against 31:48 and 36:58 before the last changes.

@@ -231,11 +231,16 @@ The first reach runs lost four slow samples
   worst 1.50 %.
 
 CI ran 37 minutes with the model
-  Seen: the first whole CI run with the model, reach and the flow took 37 minutes and 242 CPU-minutes.
+  Seen: the first whole CI run with the model, reach and the flow took 37 minutes and 246 CPU-minutes, and the
+  next 32 minutes.
   Cause: reach's 63 runs took about 43 s each, most of it the reference's transient and two large-signal ladder
-  runs, and they held the job slots ahead of ``osc``; a long flow run of its own shared the machine.
+  runs, and they held the job slots ahead of ``osc``; a long sign-off run of its own shared the machine the first
+  time. ``trim`` and ``drift`` ran up to four and three simulations beside signoff's eight, so about 15 ran at
+  once.
   Fix: one large-signal calibration instead of two, the chain's codes in one DC sweep, the pair's describing
-  function in its own bench and a coarser stage table, about 37 s a run (``doc/cpu_time.rst``).
+  function in its own bench and a coarser stage table, about 37 s a reach run. ``trim`` runs only the chosen code
+  at the corner, and ``trim`` and ``drift`` run two at a time. The run of commit 58be51e took 26:41
+  (``doc/cpu_time.rst``).
 
 No plotting package for the datasheet
   Seen: ``scripts/plot_osc.py`` fails here, because matplotlib is not installed.

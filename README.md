@@ -93,7 +93,7 @@ chain's spread are the project's own rows in `signoff/hound.toml`; the others ar
 ladder and its planted layout fault. The three other planted faults, each caught in CI, are in `signoff/hound.toml`:
 the op-amp without its nulling resistor (caught by the op-amp's margin), the controller's counter with a synchronous
 clear (caught by the logic bench) and the bias array with its 4-unit trim groups drawn as 8 units (caught by the
-model's reach at fast: 6 % from 10 kHz at the best code). The five crossings of `doc/crossings.rst` and the
+model's reach at fast: 6.8 % from 10 kHz at the best code). The five crossings of `doc/crossings.rst` and the
 clock-gap runs of design review R18 were run outside CI.
 
 The AC benches (`loop`, `loopgain`, `pair`, `ladder`, `chain`, `stage`, `noise`) bias the loop from a PTAT stand-in
