@@ -139,6 +139,8 @@ class Model:
             raise ModelError("the chain's ratios must be positive")
         self.pair_vs = 1e-3 * benches["pair_iv"]["vs_mv"]
         self.family = ladder_from(benches["ladder"], chain)
+        # the loop adds its own third harmonic until refine() has put it into the calibration
+        self.third = True
         self.ladder = self.family.at(chain[f"ratio_code{MIDSCALE}"])
         self.stage = stage_from(benches["stage"])
         self.pair_vs = 1e-3 * benches["pair_iv"]["vs_mv"]
@@ -180,12 +182,8 @@ class Model:
         figures = required("ladder_ls", rerun(parameters), "ladder_ls bench at the operating point")
         ratio = self.benches["chain"][f"ratio_code{MIDSCALE}"]
         self.family.calibrate(ratio, omega, *large_signal_phasors(figures), self.pair_vs)
-        self.refined = parameters
         self.third = False
         return parameters
-
-    third = True
-    refined = None
 
     def loop(self, code=MIDSCALE, bias="reference"):
         if not 0 <= code <= 15 or int(code) != code:

@@ -76,6 +76,11 @@ class Loop:
         self.stage = stage
         self.pair_vs = pair_vs
         self.third = third
+        self.third_harmonic = None
+        # warm starts: the last compression, the last crossing and the small-signal crossing
+        self._factors = None
+        self._last = None
+        self._small = None
         frequencies = stage.frequencies
         # just inside the table, so that rounding never steps outside it
         self.low = 2 * math.pi * frequencies[0] * (1 + 1e-9)
@@ -151,8 +156,6 @@ class Loop:
         x = self.ladder.phasors(omega, factors)
         return self.stage(omega) * x[2] + self.stage.reference(omega) * self.ladder.pickup(omega, factors) * x[0]
 
-    _factors = None
-
     def phase(self, omega, drive_amplitude=0.0):
         """The loop's phase in radians, between -3pi/2 and pi/2.
 
@@ -186,10 +189,6 @@ class Loop:
         self._last = bracketed_root(phase, self.low, high, tolerance=1e-10)
         return self._last
 
-    _last = None
-
-    _small = None
-
     def small_signal(self):
         """Frequency (Hz) and gain of the loop where its phase is zero, on small signals."""
         omega = self.zero_phase()
@@ -216,11 +215,6 @@ class Loop:
             raise ModelError(f"the loop gain is still above one at a drive of {math.exp(high):.3g} V")
         amplitude = math.exp(bracketed_root(excess, low, high, tolerance=1e-9))
         return self.zero_phase(amplitude) / (2 * math.pi), amplitude
-
-    def node_amplitudes(self, frequency, drive_amplitude):
-        omega = 2 * math.pi * frequency
-        factors = self.compression(omega, drive_amplitude)
-        return np.abs(self.ladder.pair_voltages(omega, factors)) * drive_amplitude
 
 
 def bracketed_root(function, low, high, tolerance=1e-12, iterations=200):
