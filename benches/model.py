@@ -1,6 +1,5 @@
 """model bench: the block benches at the corner, the model, and one transistor run at code 8."""
 
-import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -46,7 +45,6 @@ def main():
             finally:
                 time, out = transistor.result()
         model = Model(benches)
-        first = model.loop(MIDSCALE).steady_state()[0]
         operating = model.refine(
             lambda parameters: run_bench("ladder_ls", folder, header, netlist, "_operating", parameters))
 
@@ -91,7 +89,7 @@ def main():
         ("gain_small", gain_small),
         ("freq_hz", frequency),
         ("pull_pct", 100 * (frequency / f_small - 1)),
-        ("freq_first_pass_hz", first),
+        ("freq_first_pass_hz", operating["ls_freq"]),
         ("third_harmonic_pct", 100 * operating["ls_third"] / operating["ls_amp"]),
         ("drive_amplitude_mv", 1e3 * amplitude),
         ("swing_mvpp", 2e3 * amplitude * out_gain),
@@ -106,12 +104,7 @@ def main():
         ("freq_error_pct", error_pct(frequency, f_transistor)),
     ]
     figures += list(estimate.items())
-    for name, value in figures:
-        if not math.isfinite(value):
-            print(f"model: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return measure.print_figures(figures, "model")
 
 
 if __name__ == "__main__":

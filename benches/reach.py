@@ -1,13 +1,12 @@
 """reach bench: the block benches at 27 C and 1.8 V on the corner's process, then the model at every code."""
 
-import math
 import sys
 from pathlib import Path
 
 from hound_tran import RunError, environment, header_at
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import trim  # noqa: E402
+from model import measure, trim  # noqa: E402
 from model.blocks import MIDSCALE, Model, run_bench  # noqa: E402
 from model.ladder import ModelError  # noqa: E402
 
@@ -36,12 +35,7 @@ def main():
     figures += [("best_code", best), ("best_error_pct", trim.error_pct(frequencies[best])),
                 ("code_ideal", ideal), ("trim_code", trimmed),
                 ("trim_error_pct", trim.error_pct(frequencies[trimmed]))]
-    for name, value in figures:
-        if not math.isfinite(value):
-            print(f"reach: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return measure.print_figures(figures, "reach")
 
 
 if __name__ == "__main__":

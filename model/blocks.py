@@ -143,7 +143,6 @@ class Model:
         self.third = True
         self.ladder = self.family.at(chain[f"ratio_code{MIDSCALE}"])
         self.stage = stage_from(benches["stage"])
-        self.pair_vs = 1e-3 * benches["pair_iv"]["vs_mv"]
         # the AC benches' bias: the stand-in's current, which the chain bench draws from the mirror's diode
         self.standin_na = chain["tail_na"] / chain["ratio"]
 

@@ -179,6 +179,16 @@ def average(time, value, start, stop):
     return float(np.trapezoid(value[keep], time[keep]) / (time[keep][-1] - time[keep][0]))
 
 
+def print_figures(figures, source):
+    """Print (name, value) pairs as a bench's figures; 1 and nothing more once a value is not finite."""
+    for name, value in figures:
+        if not math.isfinite(value):
+            print(f"{source}: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Measure an oscillator waveform written by ngspice wrdata.")
     parser.add_argument("wave", help="wrdata file with wr_singlescale and wr_vecnames")
@@ -217,12 +227,7 @@ def main(argv=None):
         print(f"measure: {error}", file=sys.stderr)
         return 1
 
-    for name, value in results:
-        if not math.isfinite(value):
-            print(f"measure: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures(results, "measure")
 
 
 if __name__ == "__main__":
