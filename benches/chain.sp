@@ -25,7 +25,7 @@ Bt2 trim2 0 V={vdd}*(floor((floor(v(code)+0.5))/4)-2*floor((floor(v(code)+0.5))/
 Bt3 trim3 0 V={vdd}*floor((floor(v(code)+0.5))/8)
 * the ladder on its own supply: the pairs' loads carry the three tails, and nothing else in it draws from vdd
 Vladder vdd_ladder 0 {vdd}
-Xladder vdd_ladder vss drive node3 vref vbn trim0 trim1 trim2 trim3 hound_ladder
+Xladder vdd_ladder vss drive n1 n2 node3 vref vbn trim0 trim1 trim2 trim3 hound_ladder
 
 .control
 save i(Vmeter) i(Vladder) v(vbn) v(xladder.tail1) v(xladder.p1low) v(xladder.dio)

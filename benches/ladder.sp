@@ -17,7 +17,7 @@ Xdiv vdd vss run vref hound_divider
 Edrive dsource dac vref 0 1
 Vac dac 0 dc 0 ac 1
 Rdrive dsource drive 1k
-Xladder vdd vss drive node3 vref vbn trim0 trim1 trim2 trim3 hound_ladder
+Xladder vdd vss drive n1 n2 node3 vref vbn trim0 trim1 trim2 trim3 hound_ladder
 
 * next stage: the followers, as ip/hound.spice connects them
 Xfollow vdd vss ibias run node3 vref vf vr hound_follower
@@ -50,10 +50,10 @@ while k < 3
   alterparam code=$&c
   reset
   ac lin 1 10k 10k
-  let x1_re = real(v(xladder.n1)/v(drive))
-  let x1_im = imag(v(xladder.n1)/v(drive))
-  let x2_re = real(v(xladder.n2)/v(drive))
-  let x2_im = imag(v(xladder.n2)/v(drive))
+  let x1_re = real(v(n1)/v(drive))
+  let x1_im = imag(v(n1)/v(drive))
+  let x2_re = real(v(n2)/v(drive))
+  let x2_im = imag(v(n2)/v(drive))
   let x3_re = real(v(node3)/v(drive))
   let x3_im = imag(v(node3)/v(drive))
   let xref_re = real(v(vref)/v(drive))
@@ -67,10 +67,10 @@ while k < 3
   echo "xref_10k_re_code$&c = $&xref_re"
   echo "xref_10k_im_code$&c = $&xref_im"
   ac lin 1 15k 15k
-  let x1_re = real(v(xladder.n1)/v(drive))
-  let x1_im = imag(v(xladder.n1)/v(drive))
-  let x2_re = real(v(xladder.n2)/v(drive))
-  let x2_im = imag(v(xladder.n2)/v(drive))
+  let x1_re = real(v(n1)/v(drive))
+  let x1_im = imag(v(n1)/v(drive))
+  let x2_re = real(v(n2)/v(drive))
+  let x2_im = imag(v(n2)/v(drive))
   let x3_re = real(v(node3)/v(drive))
   let x3_im = imag(v(node3)/v(drive))
   let xref_re = real(v(vref)/v(drive))

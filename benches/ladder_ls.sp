@@ -27,16 +27,16 @@ Rlevel vref vlevel 1G
 Clevel vlevel 0 1n
 Bs_drive s_drive 0 V=(v(drive)-v(vlevel))*sin(2*pi*{ls_freq}*time)
 Bc_drive c_drive 0 V=(v(drive)-v(vlevel))*cos(2*pi*{ls_freq}*time)
-Bs_x1 s_x1 0 V=(v(xladder.n1)-v(vlevel))*sin(2*pi*{ls_freq}*time)
-Bc_x1 c_x1 0 V=(v(xladder.n1)-v(vlevel))*cos(2*pi*{ls_freq}*time)
-Bs_x2 s_x2 0 V=(v(xladder.n2)-v(vlevel))*sin(2*pi*{ls_freq}*time)
-Bc_x2 c_x2 0 V=(v(xladder.n2)-v(vlevel))*cos(2*pi*{ls_freq}*time)
+Bs_x1 s_x1 0 V=(v(n1)-v(vlevel))*sin(2*pi*{ls_freq}*time)
+Bc_x1 c_x1 0 V=(v(n1)-v(vlevel))*cos(2*pi*{ls_freq}*time)
+Bs_x2 s_x2 0 V=(v(n2)-v(vlevel))*sin(2*pi*{ls_freq}*time)
+Bc_x2 c_x2 0 V=(v(n2)-v(vlevel))*cos(2*pi*{ls_freq}*time)
 Bs_x3 s_x3 0 V=(v(node3)-v(vlevel))*sin(2*pi*{ls_freq}*time)
 Bc_x3 c_x3 0 V=(v(node3)-v(vlevel))*cos(2*pi*{ls_freq}*time)
 Bs_xref s_xref 0 V=(v(vref)-v(vlevel))*sin(2*pi*{ls_freq}*time)
 Bc_xref c_xref 0 V=(v(vref)-v(vlevel))*cos(2*pi*{ls_freq}*time)
 Rdrive dsource drive 1k
-Xladder vdd vss drive node3 vref vbn trim0 trim1 trim2 trim3 hound_ladder
+Xladder vdd vss drive n1 n2 node3 vref vbn trim0 trim1 trim2 trim3 hound_ladder
 
 * next stage: the followers, as ip/hound.spice connects them
 Xfollow vdd vss ibias run node3 vref vf vr hound_follower

@@ -42,7 +42,7 @@ Cwvr vr 0 20f
 * stand-in bias lines; only this copy's ladder draws from vbn
 Vwt3 wtrim3 0 {vdd}
 XWdiv vdd vss vdd wvref hound_divider
-XWladder vdd vss wdrive wnode3 wvref vbn vss vss vss wtrim3 hound_ladder
+XWladder vdd vss wdrive wn1 wn2 wnode3 wvref vbn vss vss vss wtrim3 hound_ladder
 XWfollow vdd vss ibias vdd wnode3 wvref wvf wvr hound_follower
 XWgain vdd vss wvf winn wdrive vdd hound_gain
 XWopamp vdd vss wvr winn wopout ibias vdd vdd hound_opamp

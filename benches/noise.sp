@@ -15,7 +15,7 @@ Vt2 trim2 0 0
 Xdiv vdd vss run vref hound_divider
 Ecopy vcopy 0 vref 0 1
 Vdrive drive vcopy dc 0 ac 1
-Xladder vdd vss drive node3 vref vbn trim0 trim1 trim2 trim3 hound_ladder
+Xladder vdd vss drive n1 n2 node3 vref vbn trim0 trim1 trim2 trim3 hound_ladder
 Xfollow vdd vss ibias run node3 vref vf vr hound_follower
 Xgain vdd vss vf inn dout run hound_gain
 Xopamp vdd vss vr inn dout ibias run run hound_opamp

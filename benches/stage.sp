@@ -28,7 +28,7 @@ Cload out 0 10p
 * on vbn as in the whole circuit
 XCl nl drive sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 Rl nl vcopy 2.2Meg
-Xladder vdd vss ldrive lnode3 vcopy vbn trim0 trim1 trim2 trim3 hound_ladder
+Xladder vdd vss ldrive ln1 ln2 lnode3 vcopy vbn trim0 trim1 trim2 trim3 hound_ladder
 Vldrive ldrive vcopy 0
 Rlnode3 lnode3 vcopy 1G
 

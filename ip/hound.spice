@@ -11,7 +11,7 @@ Xref vdd vss phi1 phi2 run vbn ibias hound_ref
 Xdiv vdd vss run vref hound_divider
 
 * oscillator loop
-Xladder vdd vss drive node3 vref vbn trim0 trim1 trim2 trim3 hound_ladder
+Xladder vdd vss drive n1 n2 node3 vref vbn trim0 trim1 trim2 trim3 hound_ladder
 Xfollow vdd vss ibias run node3 vref vf vr hound_follower
 Xgain vdd vss vf inn drive release hound_gain
 Xopamp vdd vss vr inn drive ibias run release hound_opamp

@@ -1,7 +1,7 @@
 * hound_ladder: CR phase-shift ladder on subthreshold differential-pair resistors, with the trimmed bias mirror
 * Typed out by scripts/gen_hound_ladder.py; edit the script, not this file.
 
-.subckt hound_ladder vdd vss drive node3 vref vbn trim0 trim1 trim2 trim3
+.subckt hound_ladder vdd vss drive n1 n2 node3 vref vbn trim0 trim1 trim2 trim3
 * bias diode from vbn: the reference's vbn leg drives 24 units, so a tail of 32 + code units carries
 * (32 + code)/24 x I_PTAT (1.67 at code 8). Every ratio in the trim is a count of identical units: the kit's
 * threshold moves with W (a 5.5/4 PMOS pair gave 1.17, not 1.375), and a ratio set by a threshold difference

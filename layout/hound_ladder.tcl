@@ -265,13 +265,18 @@ foreach x0 $pair_x0 {
 
 # Ladder nodes down to the caps: each node's column meets its own cap's top-plate strap (m4, to the
 # left) and the next cap's bottom plate (m3, to the right), near the top of the caps to keep it short.
-# The bottom plate of C1 is drive.
+# The bottom plate of C1 is drive. The columns of n1 and n2 go on down their gaps to pins at the bottom
+# edge, for a tap there.
 set strap_y [expr {$mim_top - 1.5}]
 set tab_y [expr {$mim_top - 3.5}]
+set pin_y [expr {$mim_bottom - $plate_margin - 1.0}]
 foreach x $mim_x index {1 2 3} {
     set node [lindex $node_of [expr {$index - 1}]]
     set column [lindex $pair_right [expr {$index - 1}]]
     column_reach $node $column $tab_y
+    if {$index < 3} {
+        column_reach $node $column $pin_y
+    }
     rect via3 [expr {$column - 0.16}] [expr {$strap_y - 0.16}] [expr {$column + 0.16}] [expr {$strap_y + 0.16}]
     rect m4 [expr {$x + $mim_side - 0.6}] [expr {$strap_y - 0.3}] [expr {$column + 0.2}] [expr {$strap_y + 0.3}]
     if {$index < 3} {
@@ -492,11 +497,13 @@ proc port_label {name layer x y index} {
     port make $index
 }
 
-set port_order {vdd vss drive node3 vref vbn trim0 trim1 trim2 trim3}
+set port_order {vdd vss drive n1 n2 node3 vref vbn trim0 trim1 trim2 trim3}
 set index 1
 foreach name $port_order {
     switch $name {
         drive {port_label drive m3 [expr {$drive_x - 1.5}] $tab_y $index}
+        n1 {port_label n1 m3 [lindex $pair_right 0] $pin_y $index}
+        n2 {port_label n2 m3 [lindex $pair_right 1] $pin_y $index}
         node3 {port_label node3 m3 [lindex $pair_right 2] [expr {$mim_top + 1.5}] $index}
         default {
             set x [dict get $chain_column $name]

@@ -93,7 +93,7 @@ def write_pair():
 LADDER_HEAD = """* hound_ladder: CR phase-shift ladder on subthreshold differential-pair resistors, with the trimmed bias mirror
 * Typed out by scripts/gen_hound_ladder.py; edit the script, not this file.
 
-.subckt hound_ladder vdd vss drive node3 vref vbn trim0 trim1 trim2 trim3
+.subckt hound_ladder vdd vss drive n1 n2 node3 vref vbn trim0 trim1 trim2 trim3
 """
 
 CHAIN_NOTE = """
