@@ -4,9 +4,8 @@ Design review
 The plan was read before any design work by reviewers who had no part in it, working by hand from the
 requirements and the plan. They found the nine faults below. Each fix is in the circuit, and each fault has a bench
 or a run in the project. Figures are from ``signoff sim`` on the schematics with ``--samples 0`` at the commits that
-``README.md`` names. Two parts are not covered yet: the Python model's time integration from the release step (R2,
-pending ``model_agreement``), and a limit on the release step over mismatch, which ``osc`` prints in every sample but
-no row judges (R2).
+``README.md`` names. One part is not covered yet: a limit on the release step over mismatch, which ``osc`` prints
+in every sample but no row judges (R2).
 
 .. list-table::
    :header-rows: 1
@@ -36,8 +35,8 @@ no row judges (R2).
        whole distance from vss to the stage's operating point, with a fixed sign.
      - ``osc`` prints ``wakeup_ms`` (0.89 ms at tt, 0.96 ms at fast) and the release step ``release_step_mv``
        (696 mV at tt, 587 mV at slow, 826 mV at fast) at every corner and in each of the eight mismatch samples of
-       ``function_mismatch`` (600 to 806 mV in the CI run on commit 70a9e13). The model's time integration from the same step is not built yet (pending
-       ``model_agreement``).
+       ``function_mismatch`` (600 to 806 mV in the CI run on commit 70a9e13). The model integrates the ladder in
+       time from the same step and prints its own ``wakeup_ms`` on ``model``.
    * - R3
      - With the wide device of the dVGS pair on vss, the SC node settles at U_T ln K, so I_PTAT is 0.71 of plan and
        the frequency goes as 1/n of the ladder pairs.
@@ -267,3 +266,59 @@ names (commit 279ccd2), and R18's runs are listed in ``doc/crossings.rst``.
        simulations at a time, so that the machine keeps about one simulation a core.
      - The whole CI run of commit 58be51e on 8 cores: 26:41 of wall time and 12060 s of CPU
        (``doc/cpu_time.rst``), against 31:48 and 36:58 before the last changes.
+
+Fourth review
+-------------
+
+The plan for a regulated amplitude, the quadrature output and a clock monitor was reviewed before its blocks were
+built (R20 to R24). None of these blocks is in the circuit yet, so every case below is open and its key stands in
+``signoff/pending``. The first attempts at the amplitude loop, on scratch decks outside the project, are in
+``doc/failures.rst`` under "Amplitude loop".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R20
+     - The envelope integrates the loop-gain error (an e-fold every 0.24 ms at a loop gain of 1.42, 0.64 ms at
+       1.14) and pair 1's residual compression leaves a slow pole, so a pure integrator crossing at 100 to 300 Hz
+       overshoots 32 to 68 % and settles in 4.5 to 8 ms. At the low end of a 35 % range the loop gain is 0.74 to
+       0.92 and the oscillation decays.
+     - high
+     - Proportional and integral control with a fast-attack path, vctl starting at the full-gain end. Open: a
+       res_high_po resistor in series with the integrating MIM cannot place the zero (see ``doc/failures.rst``),
+       and the release step's 1.4 Vpp at drive has to be kept from driving the attack path to the low-gain end.
+     - Planned: ``agc`` from release at codes 0 and 15 at every corner and with a step in the target (overshoot at
+       most 10 %, no undershoot below half, settling within 1 ms), wake-up on ``osc``. Not built.
+   * - R21
+     - drive's level carries the followers' offset times the stage gain (600 to 806 mV over eight samples), so a
+       detector against a fixed tap regulates the wrong quantity.
+     - high
+     - Detect drive's amplitude about its own mean, through a MIM and a pseudo-resistor to the detector's bias,
+       with the target applied inside the same detector.
+     - Planned: swing over the eight samples on ``osc`` (250 to 400 mVpp) and the detector against a known sine in
+       its own bench. Not built.
+   * - R22
+     - hound_quad built on a copy of hound_opamp and hound_outbuf would take the macro to about 22.6 uW with qen
+       high.
+     - high
+     - Size the summer's op-amp for its own load and run the out and outq followers near 0.4 uA.
+     - Planned: ``power_active`` with qen high. Not built (the quadrature output comes after the amplitude loop).
+   * - R23
+     - An amplitude set from a divider tap follows vdd while the pairs' linear range follows temperature, which
+       leaves about 210 ppm/C of drift from the pull at a fixed code.
+     - medium
+     - Derive the target from a voltage that tracks nU_T. The detector tried here compares the mean current of one
+       unit driven by the coupled drive against K identical units at the bias, so it balances where I0(A/nU_T)
+       equals K whatever the temperature.
+     - Planned: ``drift`` at tt and the model's ``pull_pct`` at every corner. Not built.
+   * - R24
+     - After a 500 us clock gap ready returns after the release count while the swing is still far from final.
+     - medium
+     - A missing-clock detector whose flag clears the controller like en low, so the whole sequence runs again.
+     - Planned: ``clkmon`` gaps of 20 and 500 us at every corner and the controller's bench. Not built.

@@ -264,3 +264,46 @@ The stock flow's tools stand in for missing ones
   Cause: OpenROAD-flow-scripts falls back to its own yosys and openroad under its install folder.
   Fix: none needed; the flow script's failure path was tested with a wrong PDK_ROOT instead, and it exits 1 with
   the log's last lines.
+
+Amplitude loop
+--------------
+
+The amplitude loop of design review R20 to R23 is not in the circuit yet. The attempts below ran on scratch decks
+outside the project: the loop of ``loopgain`` closed, on the stand-in bias at tt and code 0, with the circuit of
+commit 3011120, from a release step at 50 us, 3 ms each.
+
+The plan's vr is 0.2 V higher
+  Seen: vr sits at 0.89 V at tt, within 10 mV of vref, not 0.2 V under it. An lvt NMOS shunt of 1/8 um from the
+  middle of a split Rin to vr did not move the swing until its gate reached 1.4 V, which leaves no headroom at
+  1.62 V.
+  Fix: an lvt PMOS shunt of 2/1 um in its own n-well on vr. Held at fixed gates it takes drive from 1.07 Vpp (full
+  gain, THD at out -27.8 dBc) to 436 mVpp at 0.45 V with H3 at drive -38.9 dBc, and the oscillation decays at
+  0.40 V. The full-gain end is then vctl high.
+
+The shunt's law is exponential
+  Seen: the whole useful range of the PMOS shunt lies within about 50 mV of gate voltage, so 1 mV of ripple on vctl
+  moves the stage gain by several tenths of a percent.
+  Next: a filter between the integrator and the shunt's gate, or a gentler law (a longer device, or a resistor in
+  series with the shunt).
+
+No room for the plan's series resistor
+  Seen: the loop's zero near a third of a 300 Hz crossover needs R C of 0.6 to 2.4 ms. With a 10 pF MIM that is 60 to
+  240 Mohm, over 300 units of Rin's res_high_po.
+  Next: a separate proportional path (a second subthreshold OTA into a pseudo-resistor follower that sums onto
+  vctl), so that the zero is set by gm over C.
+
+The release step drives the attack path
+  Seen: drive reaches 1.4 Vpp within 0.1 ms of release at full gain. A detector that charges a peak-hold node, or a
+  current-mode detector whose mean current grows as I0(A/nU_T), pulled vctl to the low-gain end within 0.25 ms; the
+  oscillation died, and the integrator's sourcing current brought vctl back at only 0.1 to 0.3 V/ms, so drive was
+  under 10 mVpp for the rest of the run.
+  Cause: vctl started where the shunt is just off, 200 to 300 mV from the operating point, so the controller has to
+  travel far in both directions.
+
+A preset near the operating point
+  Seen: with vctl preset from a replica of the shunt carrying about 40 nA during the hold (a gain about 7 % under
+  full), and an ideal proportional-and-integral law (2000 V/s per volt and 0.3) on the transistor peak detector
+  with a 2 kHz pole in the proportional path, drive converged to 269 mVpp (228 mVpp at out) with THD at out of
+  -45.5 dBc, but took about 2.5 ms to settle, against the 1 ms the plan asks for.
+  Next: transistors for that law, the detector's droop made faster than the envelope's decay, and the same run at
+  code 15 and at the slow and fast corners.
