@@ -45,13 +45,16 @@ figure that simulates it uses the netlist that signoff extracts from that layout
 are simulated from their schematics with estimated wire loads, and the controller runs as RTL under Icarus (as kit
 cells in `powerdown`). Corners are tt 1.8 V 27 C, slow (ss, res and cap high) 1.62 V 0 C and fast (ff, res and cap
 low) 1.98 V 70 C. The mismatch rows use fixed-seed samples. `signoff run` ends SIGNOFF PASS on both configurations,
-`signoff/hound.toml` and `signoff/ladder.toml`, and `signoff/pending` is empty. The one row of the specification
-that is missed is the stretch row on THD, which gates nothing (design review R13).
+`signoff/hound.toml` and `signoff/ladder.toml`. `signoff/pending` holds only the project's own keys: two stretch
+rows that are printed and missed, and the three blocks of the next phase that are not built yet (hound_agc,
+hound_quad, hound_clkmon). The one row of the specification that is missed is the stretch row on THD, which gates
+nothing (design review R13).
 
 ![hound_ladder as drawn](doc/ladder_layout.png)
 
-The ladder's layout (above, about 170 by 248 um) holds the three 31 um MIM squares at the bottom, the three pairs in
-their own p-wells over one deep n-well, and the bias array of 165 units with its cascodes and trim switches. The
+The ladder's layout (above, about 168 by 250 um) holds the three 31 um MIM squares at the bottom, the three pairs in
+their own p-wells over one deep n-well, and the bias array of 165 units with its cascodes and trim switches. n1 and n2
+run down between the capacitors to pins on the bottom edge, where the quadrature output will tap them. The
 picture is rendered from the built layout by `make plot-layout` (`scripts/plot_layout.py`).
 
 | Figure | Limit | tt | slow | fast | Bench | Source |

@@ -35,7 +35,7 @@ compression absorbs the excess, so the output settles near 0.9 Vpp without any a
 
 ![hound_ladder as drawn](ladder_layout.png)
 
-The ladder's layout (about 170 by 248 um) holds the three 31 um MIM squares at the bottom, the three pairs in their
+The ladder's layout (about 168 by 250 um) holds the three 31 um MIM squares at the bottom, the three pairs in their
 own p-wells over one deep n-well, and the common-centroid bias array of 165 units with its cascodes and trim
 switches (`make plot-layout`).
 
