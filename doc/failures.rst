@@ -304,6 +304,9 @@ A preset near the operating point
   Seen: with vctl preset from a replica of the shunt carrying about 40 nA during the hold (a gain about 7 % under
   full), and an ideal proportional-and-integral law (2000 V/s per volt and 0.3) on the transistor peak detector
   with a 2 kHz pole in the proportional path, drive converged to 269 mVpp (228 mVpp at out) with THD at out of
-  -45.5 dBc, but took about 2.5 ms to settle, against the 1 ms the plan asks for.
-  Next: transistors for that law, the detector's droop made faster than the envelope's decay, and the same run at
-  code 15 and at the slow and fast corners.
+  -45.5 dBc, but took about 2.5 ms to settle, against the 1 ms the plan asks for. With the same law, out settled
+  at 282 mVpp and -43.1 dBc at code 15, and at 219 and 278 mVpp with -44.5 and -42.1 dBc at codes 0 and 15 at slow
+  (on the ladder with n1 and n2 as ports). At fast the release step again drove vctl 0.26 V below its preset, the
+  oscillation died within 0.75 ms, and the integrator brought vctl back at only 0.07 V/ms.
+  Next: transistors for that law, a preset that follows the operating point at fast, and an integrator whose
+  recovery is faster than its attack near the low-gain end.
