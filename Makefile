@@ -115,6 +115,8 @@ clock-gap: build
 # The osc run alone and then freq_temp, which runs two temperatures at a time itself
 plots: build plot-codes
 	$(SIGNOFF) sim signoff/hound.toml osc --corner tt --samples 0 --out $(PLOT_OSC)
+	$(PYTHON) scripts/plot_osc.py $(PLOT_OSC)/spec/osc/tt/osc.txt doc/osc_tt.png \
+		"out at tt, code 8: make plots (signoff sim osc), commit $(COMMIT)"
 	$(PYTHON) scripts/plot_wakeup.py $(PLOT_OSC)/spec/osc/tt doc/wakeup_tt.png \
 		"out at tt, code 8: make plots (signoff sim osc), commit $(COMMIT)"
 	$(SIGNOFF) sim datasheet/hound.toml freq_temp --corner tt --samples 0 --out $(PLOT_TEMP)
@@ -126,4 +128,5 @@ plot-codes: build
 	$(SIGNOFF) sim datasheet/hound.toml codes --corner tt --samples 0 --out $(PLOT_CODES)
 	$(SIGNOFF) sim signoff/hound.toml reach --corner tt --samples 0 --out $(PLOT_REACH)
 	$(PYTHON) scripts/plot_codes.py $(PLOT_REACH)/spec/reach/tt/command.log \
-		$(PLOT_CODES)/spec/codes/tt/command.log doc/codes_tt.png
+		$(PLOT_CODES)/spec/codes/tt/command.log doc/codes_tt.png \
+		"model and transistors at tt, 27 C, 1.8 V: make plot-codes (reach, codes), commit $(COMMIT)"

@@ -1,8 +1,7 @@
 """Frequency against trim code at tt: the model at every code (reach bench) and transistors at 0, 8 and 15.
 
-Usage: python3 scripts/plot_codes.py REACH_COMMAND_LOG CODES_COMMAND_LOG doc/codes_tt.png
+Usage: python3 scripts/plot_codes.py REACH_COMMAND_LOG CODES_COMMAND_LOG OUT.png "title"
 The logs are the command.log files that signoff sim leaves for the reach and codes benches.
-Drawn with scripts/mvg_plot.py, which renders through ImageMagick.
 """
 
 import sys
@@ -11,37 +10,48 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model.blocks import read_figures  # noqa: E402
 from model.ladder import ModelError  # noqa: E402
-from mvg_plot import Figure, PlotError  # noqa: E402
+from scripts.plotting import COLORS, PlotError, figure, padded_range, read_text, save  # noqa: E402
+
+CHECKED = (0, 8, 15)
+
+
+def frequencies(log, codes):
+    """f_codeN_hz of each code in log, in kHz."""
+    try:
+        figures = read_figures(read_text(log), log)
+    except ModelError as error:
+        raise PlotError(str(error)) from error
+    missing = [code for code in codes if f"f_code{code}_hz" not in figures]
+    if missing:
+        raise PlotError(f"{log}: no frequency at code {', '.join(str(code) for code in missing)}")
+    return {code: figures[f"f_code{code}_hz"] / 1e3 for code in codes}
 
 
 def main(argv):
-    if len(argv) != 3:
+    if len(argv) != 4:
         print(__doc__, file=sys.stderr)
         return 2
-    reach_log, codes_log, target = argv
+    reach_log, codes_log, target, title = argv
     try:
-        model = read_figures(Path(reach_log).read_text(), reach_log)
-        transistors = read_figures(Path(codes_log).read_text(), codes_log)
-        modelled = [model[f"f_code{code}_hz"] / 1e3 for code in range(16)]
-        checked = {code: transistors[f"f_code{code}_hz"] / 1e3 for code in (0, 8, 15)}
-    except (OSError, KeyError, ModelError) as error:
-        print(f"plot_codes: {error}", file=sys.stderr)
-        return 1
+        modelled = frequencies(reach_log, range(16))
+        checked = frequencies(codes_log, CHECKED)
 
-    try:
-        values = modelled + list(checked.values())
-        figure = Figure(480, 300)
-        figure.text(80, 16, "frequency against trim code at tt, 27 C, 1.8 V", size=10, anchor="start")
-        axes = figure.axes(80, 28, 380, 222, (-0.5, 15.5), (min(values) * 0.97, max(values) * 1.03))
-        axes.line([-0.5, 15.5], [9.8, 9.8], color=3, width=0.6, dash="3 3")
-        axes.line([-0.5, 15.5], [10.2, 10.2], color=3, width=0.6, dash="3 3", label="within 2 %")
-        axes.line(list(range(16)), modelled, color=0, width=1.0, label="model")
-        axes.points(list(range(16)), modelled, color=0)
-        axes.points(list(checked), list(checked.values()), color=1, radius=4)
-        axes.entries.append(("transistors", 1, None))
-        axes.frame("trim code", "frequency (kHz)", yformat="{:.1f}", ylabel_offset=40)
-        axes.legend(90, 40)
-        figure.save(target)
+        plot, axes = figure(480, 300)
+        axes.axhspan(9.8, 10.2, color=COLORS[3], alpha=0.15, linewidth=0, label="within 2 % of 10 kHz")
+        axes.plot(list(modelled), list(modelled.values()), color=COLORS[0], marker="o", markersize=3,
+                  label="model")
+        axes.plot(list(checked), list(checked.values()), color=COLORS[1], marker="o", markersize=6,
+                  linestyle="none", label="transistors")
+        axes.set_xlim(-0.5, 15.5)
+        axes.set_xticks(range(0, 16))
+        axes.set_ylim(*padded_range(list(modelled.values()) + list(checked.values()) + [9.8, 10.2]))
+        axes.set_xlabel("trim code")
+        axes.set_ylabel("frequency (kHz)")
+        axes.set_title(title, loc="left")
+        axes.grid(color="#dddddd", linewidth=0.5)
+        axes.legend(loc="upper left")
+        plot.tight_layout()
+        save(plot, target)
     except PlotError as error:
         print(f"plot_codes: {error}", file=sys.stderr)
         return 1

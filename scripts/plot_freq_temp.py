@@ -9,16 +9,13 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from scripts.mvg_plot import Figure, PlotError  # noqa: E402
+from scripts.plotting import COLORS, PlotError, figure, padded_range, read_text, save  # noqa: E402
 
 EXPECTED = (0, 17.5, 35, 52.5, 70)
 
 
 def read_figures(log):
-    try:
-        text = Path(log).read_text()
-    except OSError as error:
-        raise PlotError(f"{log}: cannot read ({error.strerror})") from error
+    text = read_text(log)
     frequency = {}
     for label, value in re.findall(r"^f_([0-9p]+)c_hz = (\S+)$", text, flags=re.M):
         temp = float(label.replace("p", "."))
@@ -49,15 +46,16 @@ def main(argv):
 
         temps = [temp for temp, _ in rows]
         khz = [value / 1e3 for _, value in rows]
-        middle = (max(khz) + min(khz)) / 2
-        half = max((max(khz) - min(khz)) / 2 * 1.6, 0.05)
-        figure = Figure(480, 300)
-        figure.text(80, 16, title, size=10, anchor="start")
-        axes = figure.axes(80, 28, 380, 222, (-5, 75), (middle - half, middle + half))
-        axes.line(temps, khz, color=0, width=1.0)
-        axes.points(temps, khz, color=0)
-        axes.frame("temperature (C)", "frequency (kHz)", yformat="{:.3f}", ylabel_offset=50)
-        figure.save(target)
+        plot, axes = figure(480, 300)
+        axes.plot(temps, khz, color=COLORS[0], marker="o", markersize=4)
+        axes.set_xlim(-5, 75)
+        axes.set_ylim(*padded_range(khz, fraction=0.3, least_half=0.05))
+        axes.set_xlabel("temperature (C)")
+        axes.set_ylabel("frequency (kHz)")
+        axes.set_title(title, loc="left")
+        axes.grid(color="#dddddd", linewidth=0.5)
+        plot.tight_layout()
+        save(plot, target)
     except PlotError as error:
         print(f"plot_freq_temp: {error}", file=sys.stderr)
         return 1

@@ -1,19 +1,24 @@
 """Plot of an osc run: the output from enable to the end, and the last millisecond.
 
-Usage: python3 scripts/plot_osc.py RUN_FOLDER/osc.txt doc/osc_tt.png "title"
-Needs matplotlib, which only this script imports.
+Usage: python3 scripts/plot_osc.py RUN_FOLDER/osc.txt OUT.png "title"
 """
 
 import sys
 from pathlib import Path
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import measure  # noqa: E402
+from scripts.plotting import COLORS, PlotError, figure, save  # noqa: E402
+
+WINDOW_MS = 1.0
+
+
+def last_window(time_ms, window_ms=WINDOW_MS):
+    """Mask of the samples in the last window_ms of the run."""
+    if time_ms[-1] - time_ms[0] < 2 * window_ms:
+        raise PlotError(f"the run lasts {time_ms[-1] - time_ms[0]:g} ms, shorter than twice the "
+                        f"{window_ms:g} ms window")
+    return time_ms >= time_ms[-1] - window_ms
 
 
 def main(argv):
@@ -23,25 +28,28 @@ def main(argv):
     source, target, title = argv
     try:
         time, columns = measure.read_wrdata(source, ["v(out)", "v(en)"])
-    except measure.MeasureError as error:
+        ms = time * 1e3
+        window = last_window(ms)
+
+        plot, (whole, last) = figure(512, 336, rows=2)
+        whole.plot(ms, columns["v(out)"], color=COLORS[0], linewidth=0.6, label="out")
+        whole.plot(ms, columns["v(en)"], color=COLORS[1], linewidth=0.8, label="en")
+        whole.set_xlim(ms[0], ms[-1])
+        whole.set_ylim(-0.1, 2.3)
+        whole.set_xlabel("time (ms)")
+        whole.set_ylabel("voltage (V)")
+        whole.legend(loc="upper right", ncol=2)
+        whole.set_title(title, loc="left")
+
+        last.plot(ms[window], columns["v(out)"][window], color=COLORS[0], linewidth=0.8)
+        last.set_xlim(ms[window][0], ms[-1])
+        last.set_xlabel("time (ms)")
+        last.set_ylabel("out (V)")
+        plot.tight_layout()
+        save(plot, target)
+    except (measure.MeasureError, PlotError) as error:
         print(f"plot_osc: {error}", file=sys.stderr)
         return 1
-
-    ms = time * 1e3
-    figure, (whole, last) = plt.subplots(2, 1, figsize=(6.4, 4.2), dpi=80)
-    whole.plot(ms, columns["v(out)"], linewidth=0.6, label="out")
-    whole.plot(ms, columns["v(en)"], linewidth=0.8, label="en")
-    whole.set_xlabel("time (ms)")
-    whole.set_ylabel("V")
-    whole.legend(loc="upper right", fontsize=8)
-    whole.set_title(title, fontsize=9)
-
-    window = ms >= ms[-1] - 1.0
-    last.plot(ms[window], columns["v(out)"][window], linewidth=0.8)
-    last.set_xlabel("time (ms)")
-    last.set_ylabel("out (V)")
-    figure.tight_layout()
-    figure.savefig(target)
     return 0
 
 

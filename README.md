@@ -150,9 +150,9 @@ The datasheet's own benches are in `datasheet/hound.toml` and the crossings in `
 ## Sign-off
 
 The project needs the `signoff` command installed on the machine, with ngspice 45 (with d_cosim), Icarus Verilog,
-Yosys, OpenROAD-flow-scripts (under `FLOW_HOME`) with KLayout, Python 3 with numpy and pytest, and the sky130A kit
-under `PDK_ROOT`. The plots outside CI need ImageMagick (`magick`); `scripts/plot_osc.py` alone needs matplotlib,
-which this machine does not have, so `doc/osc_tt.png` is kept from commit 3119f2d. `signoff run
+Yosys, OpenROAD-flow-scripts (under `FLOW_HOME`) with KLayout, Python 3 with numpy, pytest and matplotlib, and the
+sky130A kit under `PDK_ROOT`. `make plots` draws the datasheet's plots with matplotlib. The committed
+`doc/osc_tt.png` is still the one drawn from commit 3119f2d. `signoff run
 signoff/hound.toml` runs every bench at every corner and holds each figure to the locked limits in
 `signoff/hound.limits.toml`. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list, so the design is not signed off yet. `.ci/run` installs what it
