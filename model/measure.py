@@ -132,6 +132,57 @@ def wakeup(time, value, enable_time, tolerance=0.1, count=10):
     return settled - enable_time
 
 
+def envelope(time, value, start):
+    """Edges and peak-to-peak swing of every whole cycle after start.
+
+    The midline is the mean of the last quarter of the window, because a start step can throw the first cycles
+    far from the level that the signal settles to.
+    """
+    keep = time >= start
+    time, value = time[keep], value[keep]
+    if len(time) < 8:
+        raise MeasureError("no samples in the measurement window")
+    midline = float(np.mean(value[time >= time[0] + 0.75 * (time[-1] - time[0])]))
+    edges = crossings(time, value, midline, "rise")
+    if len(edges) < 3:
+        raise MeasureError(f"only {len(edges)} rising crossings in the window, need 3 or more")
+    return edges, peak_to_peak(time, value, edges)
+
+
+def regulation(time, value, start, count=10):
+    """Final swing, and the largest and smallest swing after the envelope first reaches it, as fractions of it.
+
+    The final swing is the mean of the last count cycles. A start step that puts the first cycles above the
+    final swing is not counted as overshoot.
+    """
+    edges, swings = envelope(time, value, start)
+    if len(swings) < count + 1:
+        raise MeasureError(f"only {len(swings)} cycles after start, need {count + 1} or more")
+    final = float(np.mean(swings[-count:]))
+    if final <= 0:
+        raise MeasureError("no swing at the end of the run")
+    side = np.sign(swings - final)
+    reached = np.nonzero(side[1:] != side[:-1])[0]
+    if len(reached) == 0:
+        raise MeasureError("the swing never reaches its final value")
+    after = swings[reached[0] + 1:]
+    return final, float(after.max() / final), float(after.min() / final)
+
+
+def settling(time, value, start, tolerance, count=10):
+    """Time from start until every later cycle's swing lies within tolerance of the mean of the last count."""
+    edges, swings = envelope(time, value, start)
+    if len(swings) < count + 1:
+        raise MeasureError(f"only {len(swings)} cycles after start, need {count + 1} or more")
+    final = np.mean(swings[-count:])
+    outside = np.nonzero(np.abs(swings - final) > tolerance * final)[0]
+    if len(outside) == 0:
+        return float(edges[0] - start)
+    if outside[-1] >= len(swings) - count:
+        raise MeasureError(f"the swing is not within {100 * tolerance:g} % of final over the last {count} cycles")
+    return float(edges[outside[-1] + 1] - start)
+
+
 def harmonics(time, value, start=None, order=10):
     """Harmonic amplitudes over the whole cycles after start, by least squares at the measured fundamental.
 

@@ -1,4 +1,4 @@
-"""Writes ip/hound_gain.spice: Rin of one res_high_po unit, Rf of RF_UNITS units in series (python3 scripts/gen_hound_gain.py)."""
+"""Writes ip/hound_gain.spice: Rin of two half units of res_high_po, Rf of RF_UNITS units in series (python3 scripts/gen_hound_gain.py)."""
 
 from pathlib import Path
 
@@ -8,7 +8,7 @@ CF_SIDE = 9.74
 HEAD = f"""* hound_gain: input and feedback resistors of the inverting stage, and the start hold
 * Typed out by scripts/gen_hound_gain.py; edit the script, not this file.
 
-.subckt hound_gain vdd vss vf inn out release
+.subckt hound_gain vdd vss vf inn out release rmid
 
 * release inverter
 XMin releaseb release vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4
@@ -18,8 +18,10 @@ XMip releaseb release vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0
 * about 1 kohm when on, against the 0.1 uA that Rf brings from inn, so out stays within 0.1 mV of vss
 XMhold out releaseb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* Rin, one 200 kohm unit
-XRin vf inn vss sky130_fd_pr__res_high_po_0p35 l=200
+* Rin, two halves of the 200 kohm unit
+* rmid is brought out for the amplitude loop's shunt, where the signal is a few mV.
+XRin1 vf rmid vss sky130_fd_pr__res_high_po_0p35 l=100
+XRin2 rmid inn vss sky130_fd_pr__res_high_po_0p35 l=100
 
 * Rf, {RF_UNITS} units in series
 * Rf is built from Rin's unit so the gain is a ratio. Splitting it also spreads its capacitance
@@ -36,8 +38,9 @@ XCf inn out sky130_fd_pr__cap_mim_m3_1 w={CF_SIDE} l={CF_SIDE}
 * The kit's model of res_high_po has the area term only. The edges add 55 aF/um each (the
 * extraction rules' poly perimeter value), 22 fF per unit, put half at each end. They follow the
 * kit's corner factor for poly over field oxide.
-Csvf vf vss {{11f*sw_fox_poly_cap}}
-Csinn inn vss {{22f*sw_fox_poly_cap}}
+Csvf vf vss {{5.5f*sw_fox_poly_cap}}
+Csrmid rmid vss {{11f*sw_fox_poly_cap}}
+Csinn inn vss {{16.5f*sw_fox_poly_cap}}
 """
 
 
