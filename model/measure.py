@@ -179,6 +179,20 @@ def average(time, value, start, stop):
     return float(np.trapezoid(value[keep], time[keep]) / (time[keep][-1] - time[keep][0]))
 
 
+def split_mean(before, after, change, start, stop):
+    """Mean over start to stop of a quantity that is before until the time change and after from then on.
+
+    A change before start gives after alone, and one after stop gives before alone.
+    """
+    values = (before, after, change, start, stop)
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+        raise MeasureError(f"split_mean needs finite numbers, got {values}")
+    if stop <= start:
+        raise MeasureError(f"window from {start:g} s to {stop:g} s is empty")
+    split = min(max(change, start), stop)
+    return (before * (split - start) + after * (stop - split)) / (stop - start)
+
+
 def print_figures(figures, source):
     """Print (name, value) pairs as a bench's figures; 1 and nothing more once a value is not finite."""
     for name, value in figures:
@@ -187,6 +201,28 @@ def print_figures(figures, source):
             return 1
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def oscillator(wave, vdd, signal="v(out)", enable="v(en)", supply="i(vdd)", window=1e-3, harmonics=0):
+    """Frequency, swing and wake-up of a wrdata waveform, then THD and h2 to h5 and power if asked, as (name, value)."""
+    if harmonics and harmonics < 5:
+        raise MeasureError(f"harmonic order {harmonics} must be 0 or 5 and above")
+    names = [signal, enable] + ([] if supply == "none" else [supply])
+    time, columns = read_wrdata(wave, names)
+    start = time[-1] - window
+
+    enable_time = first_edge(time, columns[enable], 0.5 * vdd, "rise")
+    results = [("freq_hz", frequency(time, columns[signal], start)),
+               ("swing_mvpp", swing(time, columns[signal], start) * 1e3),
+               ("wakeup_ms", wakeup(time, columns[signal], enable_time) * 1e3)]
+    if harmonics:
+        total, levels = distortion(time, columns[signal], start, harmonics)
+        results.append(("thd_dbc", total))
+        results += [(f"h{number}_dbc", levels[number]) for number in range(2, 6)]
+    if supply != "none":
+        power = -average(time, columns[supply], start, time[-1]) * vdd
+        results.append(("power_uw", power * 1e6))
+    return results
 
 
 def main(argv=None):
@@ -205,24 +241,8 @@ def main(argv=None):
         parser.error("--harmonics must be 0 or 5 and above")
 
     try:
-        names = [args.signal, args.enable] + ([] if args.supply == "none" else [args.supply])
-        time, columns = read_wrdata(args.wave, names)
-        signal = columns[args.signal]
-        enable = columns[args.enable]
-        start = time[-1] - args.window
-
-        enable_time = first_edge(time, enable, 0.5 * args.vdd, "rise")
-        freq = frequency(time, signal, start)
-        pp = swing(time, signal, start)
-        wake = wakeup(time, signal, enable_time)
-        results = [("freq_hz", freq), ("swing_mvpp", pp * 1e3), ("wakeup_ms", wake * 1e3)]
-        if args.harmonics:
-            total, levels = distortion(time, signal, start, args.harmonics)
-            results.append(("thd_dbc", total))
-            results += [(f"h{number}_dbc", levels[number]) for number in range(2, 6)]
-        if args.supply != "none":
-            power = -average(time, columns[args.supply], start, time[-1]) * args.vdd
-            results.append(("power_uw", power * 1e6))
+        results = oscillator(args.wave, args.vdd, args.signal, args.enable, args.supply, args.window,
+                             args.harmonics)
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

@@ -177,3 +177,38 @@ def test_bad_waveforms_fail_with_harmonics(name, message):
     assert result.returncode != 0
     assert result.stdout == ""
     assert message in result.stderr
+
+
+# controller power over the osc window, counting until ready and holding after
+
+def test_split_mean_weights_each_side_by_its_time():
+    # ready at 2.67 ms: 0.67 of the window counting, 0.33 holding
+    assert measure.split_mean(0.084, 0.058, 2.67e-3, 2e-3, 3e-3) == pytest.approx(0.07542)
+
+
+def test_split_mean_either_side_larger():
+    assert measure.split_mean(1.0, 3.0, 2.25e-3, 2e-3, 3e-3) == pytest.approx(2.5)
+    assert measure.split_mean(3.0, 1.0, 2.25e-3, 2e-3, 3e-3) == pytest.approx(1.5)
+
+
+@pytest.mark.parametrize("change, mean", [(1e-3, 3.0), (2e-3, 3.0), (3e-3, 1.0), (5e-3, 1.0)])
+def test_split_mean_change_outside_the_window(change, mean):
+    assert measure.split_mean(1.0, 3.0, change, 2e-3, 3e-3) == pytest.approx(mean)
+
+
+@pytest.mark.parametrize("arguments, message", [
+    ((1.0, 3.0, float("nan"), 2e-3, 3e-3), "finite"),
+    ((1.0, float("inf"), 2.5e-3, 2e-3, 3e-3), "finite"),
+    ((1.0, 3.0, "2.5e-3", 2e-3, 3e-3), "finite"),
+    ((1.0, 3.0, None, 2e-3, 3e-3), "finite"),
+    ((1.0, 3.0, 2.5e-3, 3e-3, 3e-3), "empty"),
+    ((1.0, 3.0, 2.5e-3, 3e-3, 2e-3), "empty"),
+])
+def test_split_mean_bad_input_is_refused(arguments, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.split_mean(*arguments)
+
+
+def test_oscillator_figures_refuse_a_low_harmonic_order():
+    with pytest.raises(measure.MeasureError, match="harmonic order 3"):
+        measure.oscillator(CASES / "sine_growing.txt", 1.8, harmonics=3)
