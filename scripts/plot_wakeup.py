@@ -1,7 +1,7 @@
 """Wake-up plot of an osc run: out and en from the start, with release, the settled swing and ready marked.
 
 Usage: python3 scripts/plot_wakeup.py RUN_FOLDER OUT.png "title"
-RUN_FOLDER is the osc bench's own folder, which holds osc.txt and run.log.
+RUN_FOLDER is the osc bench's own folder, which holds the deck's osc.txt and osc.log.
 """
 
 import sys
@@ -13,7 +13,7 @@ from scripts.plotting import COLORS, PlotError, figure, logged_value, read_text,
 
 
 def flag_times(log):
-    """release and ready from the deck's own lines in run.log, in seconds."""
+    """release and ready from the deck's own lines in its log, in seconds."""
     text = read_text(log)
     # ready_ms: the echo line, not the padded meas line in seconds above it
     return (logged_value(text, log, r"^release_s\s+=\s+(\S+)$"),
@@ -26,7 +26,7 @@ def events(folder):
     out, enable = columns["v(out)"], columns["v(en)"]
     enable_time = measure.first_edge(time, enable, enable.max() / 2, "rise")
     settled = enable_time + measure.wakeup(time, out, enable_time)
-    release, ready = flag_times(folder / "run.log")
+    release, ready = flag_times(folder / "osc.log")
     if not enable_time < release < settled < ready <= time[-1]:
         raise PlotError(f"en {enable_time:g} s, release {release:g} s, settled {settled:g} s and "
                         f"ready {ready:g} s are out of order")

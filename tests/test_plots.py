@@ -14,7 +14,7 @@ from scripts import plot_codes, plot_freq_temp, plot_osc, plot_wakeup, plotting 
 CASES = ROOT / "tests" / "cases"
 TEMPERATURE_LOG = ("f_0c_hz = 9950\nswing_0c_mvpp = 880\nf_17p5c_hz = 9985\nf_35c_hz = 10010\n"
                    "f_52p5c_hz = 10030\nf_70c_hz = 10040\n")
-RUN_LOG = ("release_s           =  3.000000e-04\nready_ms            =  1.500000e-03\nready_ms = 1.5\n"
+DECK_LOG = ("release_s           =  3.000000e-04\nready_ms            =  1.500000e-03\nready_ms = 1.5\n"
            "release_step_mv = 784.4\n")
 
 
@@ -28,7 +28,7 @@ def code_log(path, codes, scale=1.0):
         f"f_code{code}_hz = {scale * (9000 + 140 * code):g}\n" for code in codes))
 
 
-def osc_run(folder, log=RUN_LOG, stop=2e-3):
+def osc_run(folder, log=DECK_LOG, stop=2e-3):
     """An osc run folder: en at 0.1 ms, a steady 10 kHz sine on out from 0.5 ms, and the deck's log."""
     folder.mkdir(exist_ok=True)
     time = np.arange(0, stop + 0.5e-6, 1e-6)
@@ -36,7 +36,7 @@ def osc_run(folder, log=RUN_LOG, stop=2e-3):
     out = 0.9 + np.where(time >= 0.5e-3, 0.4 * np.sin(2 * np.pi * 10e3 * (time - 0.5e-3)), 0.0)
     rows = "".join(f"{t:.9e} {o:.9e} {e:.9e}\n" for t, o, e in zip(time, out, enable))
     write(folder / "osc.txt", "time v(out) v(en)\n" + rows)
-    write(folder / "run.log", log)
+    write(folder / "osc.log", log)
     return folder
 
 
@@ -155,7 +155,7 @@ def test_the_code_plot_is_drawn(tmp_path):
 # wake-up
 
 def test_release_and_ready_come_from_the_deck_lines(tmp_path):
-    log = write(tmp_path / "run.log", RUN_LOG)
+    log = write(tmp_path / "osc.log", DECK_LOG)
     assert plot_wakeup.flag_times(log) == pytest.approx((3e-4, 1.5e-3))
 
 
@@ -165,7 +165,7 @@ def test_the_marked_times_of_a_run(tmp_path):
 
 
 def test_times_out_of_order_fail(tmp_path, capsys):
-    folder = osc_run(tmp_path / "osc", log=RUN_LOG.replace("3.000000e-04", "7.000000e-04"))
+    folder = osc_run(tmp_path / "osc", log=DECK_LOG.replace("3.000000e-04", "7.000000e-04"))
     assert plot_wakeup.main([str(folder), str(tmp_path / "plot.png"), "title"]) == 1
     assert "out of order" in capsys.readouterr().err
     assert not (tmp_path / "plot.png").exists()

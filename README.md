@@ -35,7 +35,8 @@ supply of 1.62 to 1.98 V over 0 to 70 C, has a power-down pin and a ready flag.
 
 Each leaf cell is a hand-written SPICE subcircuit under `ip/` with the reason for each size beside the device, and
 `ip/hound.spice` connects them. The controller is SystemVerilog in `rtl/hound_ctrl.sv`; the long benches run it as
-RTL under Icarus through d_cosim, and the power-down bench runs its Yosys netlist of kit cells at transistor level.
+RTL under Icarus through d_cosim. The power-down bench runs its Yosys netlist of kit cells at transistor level, and
+so does `osc` for the controller's share of the active power.
 
 ## Results
 
@@ -98,6 +99,19 @@ the op-amp without its nulling resistor (caught by the op-amp's margin), the con
 clear (caught by the logic bench) and the bias array with its 4-unit trim groups drawn as 8 units (caught by the
 model's reach at fast: 6.8 % from 10 kHz at the best code). The five crossings of `doc/crossings.rst` and the
 clock-gap runs of design review R18 were run outside CI.
+
+Active power is the `osc` bench's `power_uw`, the sum of two parts that it also prints. `power_analog_uw` is the
+whole circuit's mean supply power from 2 to 3 ms in its own run, where the controller is RTL and only its kit cells
+at the pins draw current. `power_ctrl_uw` is the controller's gate netlist alone on its own supply, at the corner's
+supply and temperature with osc's clock and enable, in two short runs. `benches/ctrl_count.sp` counts for 64 clocks
+from en, and `benches/ctrl_hold.sp` starts at count 512 from initial conditions on the flip-flops and holds there.
+The counting power is taken for the part of the window before ready rises and the holding power for the rest. In
+one `signoff sim` run of `osc` at tt the controller added 0.075 uW (0.083 uW counting, 0.058 uW holding, ready at
+2.67 ms) to 17.995 uW, for 18.07 uW. The clock gate and the output buffers are in both views, which counts about
+0.007 uW twice at tt. The runs use the smoke deck's settings (gear, reltol 1e-4, KLU), under which ngspice now and
+then flips a flip-flop's closed master latch as the clock gate begins to fall (once in 64 clocks at fast). The
+counting run therefore lets a count past 62 through and prints it as `ctrl_count`, and fails only on a count short
+of it.
 
 The AC benches (`loop`, `loopgain`, `pair`, `ladder`, `chain`, `stage`, `noise`) bias the loop from a PTAT stand-in
 (`benches/standin_bias.inc`) in place of hound_ref, because ngspice cannot linearise around the switched-capacitor
