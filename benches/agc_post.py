@@ -10,33 +10,37 @@ from model import measure  # noqa: E402
 
 RELEASE = 50e-6
 CODES = (0, 15)
+# THD over the last 0.5 ms, where the loop has settled
+WINDOW = 0.5e-3
 
 
 def figures(folder):
     result = []
-    worst = {"overshoot_pct": 0.0, "undershoot_pct": 100.0, "settle_ms": 0.0, "wakeup_ms": 0.0}
+    per_code = []
     for code in CODES:
         time, columns = measure.read_wrdata(Path(folder) / f"agc_code{code}", ["v(out)", "v(xagc.vctl)"])
         out = columns["v(out)"]
         final, high, low = measure.regulation(time, out, RELEASE)
-        settle = measure.settling(time, out, RELEASE, 0.02)
-        wakeup = measure.settling(time, out, RELEASE, 0.1)
+        thd, _ = measure.distortion(time, out, time[-1] - WINDOW)
         vctl = columns["v(xagc.vctl)"][time >= RELEASE]
         code_figures = {
             "swing_mvpp": 1e3 * final,
-            "overshoot_pct": 100 * (high - 1),
+            "thd_dbc": thd,
+            "overshoot_pct": 100 * max(high - 1, 0.0),
             "undershoot_pct": 100 * low,
-            "settle_ms": 1e3 * settle,
-            "wakeup_ms": 1e3 * wakeup,
+            "settle_ms": 1e3 * measure.settling(time, out, RELEASE, 0.02),
+            "wakeup_ms": 1e3 * measure.settling(time, out, RELEASE, 0.1),
             "vctl_final_v": float(vctl[-1]),
             "vctl_span_mv": 1e3 * float(vctl.max() - vctl.min()),
         }
         result += [(f"{name}_code{code}", value) for name, value in code_figures.items()]
-        worst["overshoot_pct"] = max(worst["overshoot_pct"], code_figures["overshoot_pct"])
-        worst["undershoot_pct"] = min(worst["undershoot_pct"], code_figures["undershoot_pct"])
-        worst["settle_ms"] = max(worst["settle_ms"], code_figures["settle_ms"])
-        worst["wakeup_ms"] = max(worst["wakeup_ms"], code_figures["wakeup_ms"])
-    return result + list(worst.items())
+        per_code.append(code_figures)
+
+    def worst(name, pick):
+        return name, pick(figures[name] for figures in per_code)
+
+    return result + [worst("thd_dbc", max), worst("overshoot_pct", max), worst("undershoot_pct", min),
+                     worst("settle_ms", max), worst("wakeup_ms", max)]
 
 
 def main():

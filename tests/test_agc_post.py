@@ -80,6 +80,15 @@ def test_worst_code_in_both_orders(tmp_path, worse):
     assert values["overshoot_pct"] == values[f"overshoot_pct_code{worse}"]
     assert values["settle_ms"] == max(values["settle_ms_code0"], values["settle_ms_code15"])
     assert values[f"vctl_span_mv_code{worse}"] == pytest.approx(100, abs=1)
+    assert values["thd_dbc"] == max(values["thd_dbc_code0"], values["thd_dbc_code15"])
+
+
+def test_no_overshoot_reads_zero(tmp_path):
+    write(tmp_path, 0, step_down)
+    write(tmp_path, 15, step_down)
+    values = dict(agc_post.figures(tmp_path))
+    assert values["overshoot_pct_code0"] == 0.0
+    assert values["overshoot_pct"] == 0.0
 
 
 def test_missing_file_fails(tmp_path):
