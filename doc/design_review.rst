@@ -271,9 +271,11 @@ Fourth review
 -------------
 
 The plan for a regulated amplitude, the quadrature output and a clock monitor was reviewed before its blocks were
-built (R20 to R24). None of these blocks is in the circuit yet, so every case below is open and its key stands in
-``signoff/pending``. The first attempts at the amplitude loop, on scratch decks outside the project, are in
-``doc/failures.rst`` under "Amplitude loop".
+built (R20 to R24). hound_agc is built and judged on its own benches, ``agc`` (the oscillator loop with the
+amplitude loop, on the stand-in bias, from release at codes 0 and 15) and ``agc_det`` (the detector against a known
+sine), but it is not connected in ``ip/hound.spice``, so R20 to R24 stay open and their keys stand in
+``signoff/pending``. Figures are from ``signoff sim`` at commit ff7083b; the attempts are in ``doc/failures.rst``
+under "Amplitude loop".
 
 .. list-table::
    :header-rows: 1
@@ -290,35 +292,41 @@ built (R20 to R24). None of these blocks is in the circuit yet, so every case be
        overshoots 32 to 68 % and settles in 4.5 to 8 ms. At the low end of a 35 % range the loop gain is 0.74 to
        0.92 and the oscillation decays.
      - high
-     - Proportional and integral control with a fast-attack path, vctl starting at the full-gain end. Open: a
-       res_high_po resistor in series with the integrating MIM cannot place the zero (see ``doc/failures.rst``),
-       and the release step's 1.4 Vpp at drive has to be kept from driving the attack path to the low-gain end.
-     - Planned: ``agc`` from release at codes 0 and 15 at every corner and with a step in the target (overshoot at
-       most 10 %, no undershoot below half, settling within 1 ms), wake-up on ``osc``. Not built.
+     - Proportional and integral control, the proportional term on a follower's output resistance because a
+       res_high_po zero does not fit, vctl preset by a servo on a copy of the shunt during the hold. The plan's
+       fast-attack path killed the oscillation in every form tried and is left out. Open: the loop settles in 3.3
+       to 3.6 ms, because a single-phase detector's ripple limits its bandwidth; a settling of 1 ms asks for a
+       crossover near 1 kHz, which the plan's own 100 to 300 Hz does not give either.
+     - ``agc`` at tt, slow and fast: overshoot 15.0, 0 and 16.2 % (row at most 10 %), undershoot to 84, 99 and
+       61 % of final (row at least 50 %), settling to 2 % in 3.3, 3.5 and 3.6 ms (row at most 1 ms), to 10 % in
+       2.46, 2.76 and 2.96 ms (row at most 2.2 ms, the wake-up row's budget after release). Missed rows are
+       pending. The macro's wake-up is not run with the loop, since it is not connected.
    * - R21
      - drive's level carries the followers' offset times the stage gain (600 to 806 mV over eight samples), so a
        detector against a fixed tap regulates the wrong quantity.
      - high
-     - Detect drive's amplitude about its own mean, through a MIM and a pseudo-resistor to the detector's bias,
-       with the target applied inside the same detector.
-     - Planned: swing over the eight samples on ``osc`` (250 to 400 mVpp) and the detector against a known sine in
-       its own bench. Not built.
+     - drive reaches the detector through a MIM, centred on vref by a pseudo-resistor, and the MIM's input sits on
+       vr during the hold. The target is inside the detector: 15 units of its device on vref.
+     - ``agc_det``: the detector balances at 163, 152 and 183 mV peak of drive at tt, slow and fast (row 147 to
+       235 mV, which gives 250 to 400 mVpp at out), with a slope of 0.67 mV of error per mV. ``agc``: out settles
+       at 263 to 303 mVpp. The swing over the eight samples on ``osc`` is not run with the loop.
    * - R22
      - hound_quad built on a copy of hound_opamp and hound_outbuf would take the macro to about 22.6 uW with qen
        high.
      - high
      - Size the summer's op-amp for its own load and run the out and outq followers near 0.4 uA.
-     - Planned: ``power_active`` with qen high. Not built (the quadrature output comes after the amplitude loop).
+     - Not built. ``osc`` now counts the controller's switching power: 18.07 uW at tt, of which 0.075 uW is the
+       controller's (``signoff sim osc`` at commit 2fc7da7).
    * - R23
      - An amplitude set from a divider tap follows vdd while the pairs' linear range follows temperature, which
        leaves about 210 ppm/C of drift from the pull at a fixed code.
      - medium
-     - Derive the target from a voltage that tracks nU_T. The detector tried here compares the mean current of one
-       unit driven by the coupled drive against K identical units at the bias, so it balances where I0(A/nU_T)
-       equals K whatever the temperature.
-     - Planned: ``drift`` at tt and the model's ``pull_pct`` at every corner. Not built.
+     - The detector compares the mean current of one unit driven by the coupled drive against 15 identical units
+       at rest, so it balances where I0(A/nU_T) equals 15 whatever the temperature.
+     - ``agc_det``: 152, 163 and 183 mV at 0, 27 and 70 C on the corners' process and supply, 1.20 times from 0 to
+       70 C against 1.26 for nU_T alone. ``drift`` and the model's ``pull_pct`` are not run with the loop.
    * - R24
      - After a 500 us clock gap ready returns after the release count while the swing is still far from final.
      - medium
      - A missing-clock detector whose flag clears the controller like en low, so the whole sequence runs again.
-     - Planned: ``clkmon`` gaps of 20 and 500 us at every corner and the controller's bench. Not built.
+     - Not built.

@@ -247,6 +247,8 @@ No plotting package for the datasheet
   Fix: the new plots are drawn as ImageMagick vector graphics (``scripts/mvg_plot.py``) and rendered by
   ``magick``. ImageMagick's own SVG reader dropped polylines, rotated text and dashes, so the scripts write its
   vector format directly, where a bare ``stroke-dasharray`` is a parse error and ``stroke-dasharray none`` works.
+  Later: ``.ci/run`` installs matplotlib from PyPI, every plot script draws with it, and ``scripts/mvg_plot.py``
+  is gone.
 
 No meter for I_PTAT in the whole circuit
   Seen: the clock-gap runs needed I_PTAT, but vbn is internal to hound and the extracted ladder's diode has no
@@ -268,9 +270,11 @@ The stock flow's tools stand in for missing ones
 Amplitude loop
 --------------
 
-The amplitude loop of design review R20 to R23 is not in the circuit yet. The attempts below ran on scratch decks
-outside the project: the loop of ``loopgain`` closed, on the stand-in bias at tt and code 0, with the circuit of
-commit 3011120, from a release step at 50 us, 3 ms each.
+hound_agc (``ip/hound_agc.spice``) is built and judged on its own loop bench, ``agc``, but it is not connected in
+``ip/hound.spice`` yet, because its loop settles too slowly for the wake-up row. The first attempts ran on scratch
+decks: the loop of ``loopgain`` closed, on the stand-in bias, with the circuit of commit 3011120, from a release
+step at 50 us. Figures of the cell as committed are from ``signoff sim`` of ``agc`` and ``agc_det`` at commit
+ff7083b.
 
 The plan's vr is 0.2 V higher
   Seen: vr sits at 0.89 V at tt, within 10 mV of vref, not 0.2 V under it. An lvt NMOS shunt of 1/8 um from the
@@ -283,30 +287,46 @@ The plan's vr is 0.2 V higher
 The shunt's law is exponential
   Seen: the whole useful range of the PMOS shunt lies within about 50 mV of gate voltage, so 1 mV of ripple on vctl
   moves the stage gain by several tenths of a percent.
-  Next: a filter between the integrator and the shunt's gate, or a gentler law (a longer device, or a resistor in
-  series with the shunt).
+  Fix: vctl follows the integrator through a follower with 10 pF on its output, a pole near 900 Hz.
 
 No room for the plan's series resistor
   Seen: the loop's zero near a third of a 300 Hz crossover needs R C of 0.6 to 2.4 ms. With a 10 pF MIM that is 60 to
   240 Mohm, over 300 units of Rin's res_high_po.
-  Next: a separate proportional path (a second subthreshold OTA into a pseudo-resistor follower that sums onto
-  vctl), so that the zero is set by gm over C.
+  Fix: a second subthreshold OTA puts the proportional term onto the follower's output, whose resistance 2nU_T/I
+  sets the gain as a ratio of tail currents (3/4).
 
 The release step drives the attack path
-  Seen: drive reaches 1.4 Vpp within 0.1 ms of release at full gain. A detector that charges a peak-hold node, or a
-  current-mode detector whose mean current grows as I0(A/nU_T), pulled vctl to the low-gain end within 0.25 ms; the
-  oscillation died, and the integrator's sourcing current brought vctl back at only 0.1 to 0.3 V/ms, so drive was
-  under 10 mVpp for the rest of the run.
-  Cause: vctl started where the shunt is just off, 200 to 300 mV from the operating point, so the controller has to
-  travel far in both directions.
+  Seen: drive reaches 1.4 Vpp within 0.1 ms of release at full gain. Every fast-attack path tried pulled the gain
+  down long after the amplitude had fallen, because the peak detector droops at only 0.5 V/ms, and the oscillation
+  died: a comparator at 1.15 or 1.2 times the target sinking vctl or the integrator, a comparator at 1.8 times the
+  target, a current-mode detector whose mean current grows as I0(A/nU_T), and a two-sided boost at about 0.8 and 1.1
+  times the target (which limit-cycled instead). Conditional integration, the integrator held while the
+  amplitude is over 1.8 times the target, left the slow corner stuck at 520 mVpp, and a sample-and-hold after the
+  detector added a period of delay and rang.
+  Fix: none; hound_agc has no fast-attack path. The proportional path, which saturates about 65 mV under vint,
+  takes the release step down instead.
 
-A preset near the operating point
-  Seen: with vctl preset from a replica of the shunt carrying about 40 nA during the hold (a gain about 7 % under
-  full), and an ideal proportional-and-integral law (2000 V/s per volt and 0.3) on the transistor peak detector
-  with a 2 kHz pole in the proportional path, drive converged to 269 mVpp (228 mVpp at out) with THD at out of
-  -45.5 dBc, but took about 2.5 ms to settle, against the 1 ms the plan asks for. With the same law, out settled
-  at 282 mVpp and -43.1 dBc at code 15, and at 219 and 278 mVpp with -44.5 and -42.1 dBc at codes 0 and 15 at slow
-  (on the ladder with n1 and n2 as ports). At fast the release step again drove vctl 0.26 V below its preset, the
-  oscillation died within 0.75 ms, and the integrator brought vctl back at only 0.07 V/ms.
-  Next: transistors for that law, a preset that follows the operating point at fast, and an integrator whose
-  recovery is faster than its attack near the low-gain end.
+vctl starts far from where it settles
+  Seen: with vctl preset from a diode-connected copy of the shunt, the settled vctl lay 52 to 146 mV under the
+  preset over the corners and codes, and the integrator's 0.04 to 0.08 V/ms made that distance the wake-up time.
+  Cause: a diode at a fixed current does not copy the shunt's conductance in triode from weak to moderate
+  inversion, and the loop gain at full gain spans 1.14 to 1.42 over corners and codes.
+  Fix: a servo during the hold sets the preset so that a copy of the shunt conducts like 8 Rin, about 3 % of gain,
+  at every corner. The settled vctl still lies 30 to 110 mV under it, because the loop's own gain spread remains.
+
+The loop settles in 3 to 3.6 ms
+  Seen: ``agc`` at commit ff7083b: out settles at 263 to 303 mVpp with THD of -42 to -45 dBc, but within 2 % only
+  after 3.3, 3.5 and 3.6 ms at tt, slow and fast, and within 10 % after 2.46, 2.76 and 2.96 ms, against the 1 ms
+  of the agc_settle row and the 2.2 ms that the locked 3 ms wake-up row leaves after the 130 clocks of the
+  release count. Overshoot is 15.0 and 16.2 % at tt and fast against 10 %.
+  Cause: the single-phase detector ripples by about 50 mVpp at 10 kHz, so for -40 dBc the loop's crossover stays
+  near 2000 rad/s, and the integrator slews at 0.077 V/ms over the 30 to 110 mV it has to travel; the envelope
+  near balance then creeps with the pairs' weak residual compression.
+  Attempts recorded for the rows agc_overshoot, agc_settle and agc_wakeup: (1) a diode-replica preset with
+  integrator tails of 0.46 and 0.92 nA and proportional gains of 1/4 to 3/4: out still moving 3 ms after release
+  at tt and slow, and at fast and code 15 a fall to 7 % of the final swing first; (2) the attack, boost, conditional-integration and sample-and-hold variants above; (3)
+  the servo preset with a sweep of integral gain (one or two tail units, 12 or 16 pF), proportional gain (3/4 to
+  1), preset level (3 to 6 % of gain) and filter (7 to 10 pF): the committed cell has the least overshoot of
+  them, and no variant brought the 10 % time under 2.1 ms at every corner and code.
+  Next: a detector without ripple, for example the quadrature output's out and outq squared and summed, which
+  lets the loop run several times faster.

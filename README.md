@@ -19,9 +19,11 @@ supply of 1.62 to 1.98 V over 0 to 70 C, has a power-down pin and a ready flag.
                              |                                  |
                              +--> hound_follower (replica)      hound_follower (main)
                                            vr                   vf
-                                           +--> hound_opamp <---+ through hound_gain (Rin, Rf, start hold)
-                                                    |
+                                           +--> hound_opamp <---+ through hound_gain (Rin in two halves, Rf, start hold)
+                                                    |                                      rmid
                                                   drive --> hound_outbuf --> out (10 pF)
+
+ hound_agc (built, not yet connected): drive --> detector, PI control --> shunt from rmid to vr
 ```
 
 | Pin | Direction | Function |
@@ -37,6 +39,30 @@ Each leaf cell is a hand-written SPICE subcircuit under `ip/` with the reason fo
 `ip/hound.spice` connects them. The controller is SystemVerilog in `rtl/hound_ctrl.sv`; the long benches run it as
 RTL under Icarus through d_cosim. The power-down bench runs its Yosys netlist of kit cells at transistor level, and
 so does `osc` for the controller's share of the active power.
+
+## Amplitude loop
+
+The amplitude settles today where pair 1's tanh compression absorbs the loop's excess gain, which pulls the
+frequency 21 to 31 % under the ladder's linear point and leaves THD near -28 dBc. hound_agc (`ip/hound_agc.spice`)
+is the loop that will hold the ladder nearly linear. It takes drive through a MIM to a peak detector whose target is
+15 units of the detector's own device, so it balances at a drive amplitude near 4.3 nU_T, and a proportional and
+integral controller turns an lvt PMOS shunt from hound_gain's Rin midpoint (rmid) to vr. It is not connected in
+`ip/hound.spice` yet, because its loop takes 2.5 to 3 ms to come within 10 % after release, which with the 130
+clocks before release would miss the 3 ms wake-up row. Its two benches run the cell on the oscillator loop with the
+stand-in bias of the AC benches.
+
+| Figure (signoff sim at commit ff7083b) | Row | tt | slow | fast |
+|---|---|---|---|---|
+| Detector's balance, drive mV peak (`agc_det`) | 147 to 235 | 163 | 152 | 183 |
+| Swing at out, codes 0 / 15, mVpp (`agc`) |  | 277 / 272 | 263 / 257 | 303 / 299 |
+| Overshoot after first reaching final (`agc`) | at most 10 % | 15.0 % | 0 % | 16.2 % |
+| Smallest swing after first reaching final (`agc`) | at least 50 % | 84 % | 99 % | 61 % |
+| Settling to 2 % from release (`agc`) | at most 1 ms | 3.3 ms | 3.5 ms | 3.6 ms |
+| Settling to 10 % from release (`agc`) | at most 2.2 ms | 2.46 ms | 2.76 ms | 2.96 ms |
+
+THD at out after settling is -43.1 / -42.6 / -43.7 dBc at code 0 and -44.3 / -44.0 / -44.7 dBc at code 15
+(tt / slow / fast), against -28 dBc today. The missed rows are listed in `signoff/pending`, and
+`doc/failures.rst` records the attempts.
 
 ## Results
 
