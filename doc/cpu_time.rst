@@ -309,3 +309,14 @@ The spans include the time that a run waited for a core, since the command bench
 of their own beside signoff's eight slots, up to about 15 at once. With ``trim`` and ``drift`` at two runs at a
 time the load stayed near 8 to 10, ``trim``'s longest folder (slow) spanned 1194 s, and the spec check of
 ``signoff/hound.toml`` took 1520 s against 2107 s before.
+
+CI run of commit 2432108
+------------------------
+
+The whole ``.ci/run`` on a clean clone with an empty HOME took 19:10 of wall time and 8745 s of CPU on 8 cores
+(``/usr/bin/time`` around it), with SIGNOFF OPEN on ``signoff/hound.toml`` and SIGNOFF PASS on
+``signoff/ladder.toml``. The spec check of ``signoff/hound.toml`` took 1095 s. Against the run of commit 58be51e it
+adds the amplitude loop's benches (``agc``, two 5 ms transients a corner, and ``agc_det``) and the controller's two
+gate-level runs inside every ``osc`` run (about 50 s of CPU each). The run before it, on commit 1820a88, took
+20:22 and 9336 s and failed, because ``osc`` then required an exact count from the controller's gate netlist,
+which three of the eight mismatch samples missed.

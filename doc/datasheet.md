@@ -5,7 +5,7 @@ transceiver. It is an RC phase-shift oscillator whose three resistors are subthr
 tied as a follower so that it looks like a grounded resistor R = 2nU_T/I to a mid-rail reference. Their tail
 currents come from a beta multiplier whose resistor is a capacitor switched by the 200 kHz clock, so the frequency
 is a capacitor ratio times the clock, set to 10 kHz by a 4-bit trim in steps of 1/(32 + code). It runs from one
-supply of 1.62 to 1.98 V over 0 to 70 C, draws 18 uW, and has a power-down input and a ready output.
+supply of 1.62 to 1.98 V over 0 to 70 C, draws 18.1 uW, and has a power-down input and a ready output.
 
 All figures below come from simulation in ngspice 45 with the sky130A models. The ladder core (hound_ladder) is
 drawn and its figures use the netlist extracted from its layout, with capacitance; the other blocks are simulated
@@ -61,28 +61,31 @@ capacitor corners at 1.62 V and 0 C, fast is ff with low resistor and capacitor 
 figures are over fixed-seed samples. "Extracted" means the whole circuit with the ladder's extracted layout; "model"
 means the Python model fed by block benches at the same corner; "schematic" means a block bench on schematics.
 
+The table is from the CI run of commit 2432108, whose circuit differs from commit 279ccd2 by Rin in two halves,
+the ladder's n1 and n2 pins and the controller's share of the active power.
+
 | Row | Limit | tt | slow | fast | Bench | Source |
 |---|---|---|---|---|---|---|
-| Frequency after one-point trim, error from 10 kHz | at most 6 % | 0.03 % (code 8) | 0.02 % (code 10) | 0.37 % (code 6) | trim | extracted |
-| Drift at code 8, 0 to 70 C | at most 800 ppm/C at tt | 70 ppm/C |  |  | drift | extracted |
-| Best code's error before trim, 20 samples a corner | at most 2 % | worst 1.48 % over the 60 |  |  | reach | model |
-| Wake-up from enable | at most 3 ms | 0.77 ms | 0.67 ms | 0.87 ms | osc | extracted |
-| Swing into 10 pF | at least 200 mVpp | 886 mVpp | 898 mVpp | 879 mVpp | osc | extracted |
-| Swing, eight mismatch samples | at least 200 mVpp | 834 to 925 mVpp |  |  | osc | extracted |
-| Active power | at most 20 uW at tt | 18.0 uW |  |  | osc | extracted |
+| Frequency after one-point trim, error from 10 kHz | at most 6 % | 0.44 % (code 8) | 0.40 % (code 10) | 0.82 % (code 6) | trim | extracted |
+| Drift at code 8, 0 to 70 C | at most 800 ppm/C at tt | 68 ppm/C |  |  | drift | extracted |
+| Best code's error before trim, 20 samples a corner | at most 2 % | worst 1.38 % over the 60 |  |  | reach | model |
+| Wake-up from enable | at most 3 ms | 0.77 ms | 0.67 ms | 0.96 ms | osc | extracted |
+| Swing into 10 pF | at least 200 mVpp | 879 mVpp | 892 mVpp | 871 mVpp | osc | extracted |
+| Swing, eight mismatch samples | at least 200 mVpp | 821 to 919 mVpp |  |  | osc | extracted |
+| Active power, controller included | at most 20 uW at tt | 18.07 uW |  |  | osc | extracted |
 | Power-down current | at most 100 nA at fast |  |  | 4.24 nA | powerdown | extracted |
-| Model against transistors, frequency at code 8 | at most 3 % | 0.73 % | 0.45 % | 0.56 % | model | model and extracted |
+| Model against transistors, frequency at code 8 | at most 3 % | 0.60 % | 0.36 % | 0.47 % | model | model and extracted |
 | THD at out (stretch row) | at most -30 dBc | -27.5 dBc | -27.2 dBc | -28.2 dBc | model | model |
-| THD at out, transistors (not a row) |  | -28.1 dBc | -27.6 dBc | -29.1 dBc | model | extracted |
-| Frequency at code 8 | 8.5 to 12.5 kHz | 10003 Hz | 9542 Hz | 10594 Hz | osc | extracted |
-| Frequency at code 8, eight mismatch samples | 8.5 to 12.5 kHz | 9618 to 10340 Hz |  |  | osc | extracted |
-| Frequency at code 8, 27 C and 1.8 V on the corner's process (not a row) |  | 10003 Hz | 9481 Hz | 10637 Hz | trim | extracted |
-| Op-amp phase margin, lesser of its two loops | at least 60 deg | 77.4 deg | 78.2 deg | 69.1 deg | loop | extracted |
+| THD at out, transistors (not a row) |  | -28.1 dBc | -27.6 dBc | -29.2 dBc | model | extracted |
+| Frequency at code 8 | 8.5 to 12.5 kHz | 10044 Hz | 9579 Hz | 10642 Hz | osc | extracted |
+| Frequency at code 8, eight mismatch samples | 8.5 to 12.5 kHz | 9645 to 10321 Hz |  |  | osc | extracted |
+| Frequency at code 8, 27 C and 1.8 V on the corner's process (not a row) |  | 10045 Hz | 9517 Hz | 10686 Hz | trim | extracted |
+| Op-amp phase margin, lesser of its two loops | at least 60 deg | 77.3 deg | 78.2 deg | 69.0 deg | loop | extracted |
 | Op-amp gain-bandwidth | at least 1.5 MHz | 4.41 MHz | 4.30 MHz | 4.55 MHz | loop | schematic |
 | Pair phase margin | at least 60 deg | 112.0 deg | 112.1 deg | 112.0 deg | pair | schematic |
 | Reference start-up to 2 % | at most 500 us | 200 us | 185 us | 210 us | startup | schematic |
-| Ladder's critical gain at code 8 (signoff/ladder.toml) | at most 33 | 30.70 | 31.02 | 30.55 | ladder | extracted |
-| Loop gain at zero phase, code 0 / code 15 | at least 1.10 | 1.33 / 1.24 | 1.42 / 1.35 | 1.24 / 1.14 | loopgain | extracted |
+| Ladder's critical gain at code 8 (signoff/ladder.toml) | at most 33 | 30.72 | 31.04 | 30.57 | ladder | extracted |
+| Loop gain at zero phase, code 0 / code 15 | at least 1.10 | 1.32 / 1.24 | 1.41 / 1.34 | 1.24 / 1.14 | loopgain | extracted |
 | Loop's zero-phase frequency over supply, I_PTAT held | at most 1 % (goal 0.5 %) | 0.47 % | 0.55 % | 0.40 % | loopgain | extracted |
 | I_PTAT over supply | at most 1 % (goal 0.5 %) | 0.070 % | 0.041 % | 0.060 % | startup | schematic |
 | Bias chain's ratio at code 8, sigma/mean of 20 samples | at most 2 % | 0.90 % | 0.97 % | 0.84 % | chain | extracted |
@@ -95,7 +98,7 @@ means the Python model fed by block benches at the same corner; "schematic" mean
 | Controller's routing and DRC violations | none | 0 |  |  | flow | routed |
 
 THD is a stretch row of the specification and is missed: the model gives -27.5, -27.2, -28.2 dBc and the transistors
--28.1, -27.6, -29.1 dBc at tt, slow and fast. The cause is the heavy compression that absorbs an excess loop gain of 1.14
+-28.1, -27.6, -29.2 dBc at tt, slow and fast. The cause is the heavy compression that absorbs an excess loop gain of 1.14
 to 1.42 (design review R13 in `doc/design_review.rst`).
 
 Noise is not simulated in transient (ngspice has no periodic noise analysis). The model turns the `.noise` density
@@ -190,4 +193,4 @@ tt was run, so slow and fast are not characterised.
 ![Output at tt, code 8](osc_tt.png)
 
 The plot shows out at tt over the 3 ms run from enable and its last millisecond (`scripts/plot_osc.py` on
-the `osc` waveform of commit 3119f2d, whose circuit is the CI run's; the script needs matplotlib).
+the `osc` waveform of the CI run of commit 2432108).
