@@ -149,18 +149,23 @@ def envelope(time, value, start):
     return edges, peak_to_peak(time, value, edges)
 
 
-def regulation(time, value, start, count=10):
-    """Final swing, and the largest and smallest swing after the envelope first reaches it, as fractions of it.
-
-    The final swing is the mean of the last count cycles. A start step that puts the first cycles above the
-    final swing is not counted as overshoot.
-    """
+def final_swing(time, value, start, count=10):
+    """Edges and swings of envelope(), and the final swing: the mean of the last count cycles."""
     edges, swings = envelope(time, value, start)
     if len(swings) < count + 1:
         raise MeasureError(f"only {len(swings)} cycles after start, need {count + 1} or more")
     final = float(np.mean(swings[-count:]))
     if final <= 0:
         raise MeasureError("no swing at the end of the run")
+    return edges, swings, final
+
+
+def regulation(time, value, start, count=10):
+    """Final swing, and the largest and smallest swing after the envelope first reaches it, as fractions of it.
+
+    A start step that puts the first cycles above the final swing is not counted as overshoot.
+    """
+    _, swings, final = final_swing(time, value, start, count)
     side = np.sign(swings - final)
     reached = np.nonzero(side[1:] != side[:-1])[0]
     if len(reached) == 0:
@@ -170,11 +175,8 @@ def regulation(time, value, start, count=10):
 
 
 def settling(time, value, start, tolerance, count=10):
-    """Time from start until every later cycle's swing lies within tolerance of the mean of the last count."""
-    edges, swings = envelope(time, value, start)
-    if len(swings) < count + 1:
-        raise MeasureError(f"only {len(swings)} cycles after start, need {count + 1} or more")
-    final = np.mean(swings[-count:])
+    """Time from start until every later cycle's swing lies within tolerance of the final swing."""
+    edges, swings, final = final_swing(time, value, start, count)
     outside = np.nonzero(np.abs(swings - final) > tolerance * final)[0]
     if len(outside) == 0:
         return float(edges[0] - start)
