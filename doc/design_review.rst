@@ -309,7 +309,9 @@ under "Amplitude loop".
        vr during the hold. The target is inside the detector: 15 units of its device on vref.
      - ``agc_det``: the detector balances at 163, 152 and 183 mV peak of drive at tt, slow and fast (row 147 to
        235 mV, which gives 250 to 400 mVpp at out), with a slope of 0.67 mV of error per mV. ``agc``: out settles
-       at 263 to 303 mVpp. The swing over the eight samples on ``osc`` is not run with the loop.
+       at 263 to 303 mVpp. The swing over the eight samples on ``osc`` is not run with the loop. The planted fault
+       agc_target_units_short (5 target units instead of 15) balances at 116 mV at tt and is caught by
+       ``agc_balance``.
    * - R22
      - hound_quad built on a copy of hound_opamp and hound_outbuf would take the macro to about 22.6 uW with qen
        high.

@@ -121,10 +121,11 @@ picture is rendered from the built layout by `make plot-layout` (`scripts/plot_l
 The model's small-signal rows, the loop-gain rows, the stage's margin through the ladder, the supply rows and the
 chain's spread are the project's own rows in `signoff/hound.toml`; the others are the specification's.
 `signoff/ladder.toml` also holds DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction of the drawn
-ladder and its planted layout fault. The three other planted faults, each caught in CI, are in `signoff/hound.toml`:
+ladder and its planted layout fault. The four other planted faults, each caught in CI, are in `signoff/hound.toml`:
 the op-amp without its nulling resistor (caught by the op-amp's margin), the controller's counter with a synchronous
-clear (caught by the logic bench) and the bias array with its 4-unit trim groups drawn as 8 units (caught by the
-model's reach at fast: 6.8 % from 10 kHz at the best code). The five crossings of `doc/crossings.rst` and the
+clear (caught by the logic bench), the bias array with its 4-unit trim groups drawn as 8 units (caught by the
+model's reach at fast: 6.8 % from 10 kHz at the best code) and hound_agc's target drawn with 5 replica units instead
+of 15 (caught by agc_balance: the detector balances at 116 mV at tt, against a floor of 147 mV). The five crossings of `doc/crossings.rst` and the
 clock-gap runs of design review R18 were run outside CI.
 
 Active power is the `osc` bench's `power_uw`, the sum of two parts that it also prints. `power_analog_uw` is the
