@@ -310,8 +310,9 @@ under "Amplitude loop".
      - ``agc_det``: the detector balances at 163, 152 and 183 mV peak of drive at tt, slow and fast (row 147 to
        235 mV, which gives 250 to 400 mVpp at out), with a slope of 0.67 mV of error per mV. ``agc``: out settles
        at 263 to 303 mVpp. The swing over the eight samples on ``osc`` is not run with the loop. The planted fault
-       agc_target_units_short (5 target units instead of 15) balances at 116 mV at tt and is caught by
-       ``agc_balance``.
+       agc_target_units_short (5 target units instead of 15) balances at 116 mV at tt (``signoff sim`` of
+       ``agc_det`` on commit 2c3a043 with the patch applied) and is caught by ``agc_balance`` in the CI run of
+       commit 11871ec.
    * - R22
      - hound_quad built on a copy of hound_opamp and hound_outbuf would take the macro to about 22.6 uW with qen
        high.

@@ -75,8 +75,8 @@ cells in `powerdown` and in the controller's share of `osc`). Corners are tt 1.8
 SIGNOFF PASS on `signoff/ladder.toml` and SIGNOFF OPEN on `signoff/hound.toml`, whose only open items are the three
 rows of the amplitude loop's own bench that hound_agc misses (it is not in the macro yet). Every row of the
 specification is met but the stretch row on THD, which gates nothing (design review R13). `signoff/pending` also
-lists two stretch rows of the project's own, the blocks of the next phase and one finding on the controller's gate
-netlist.
+lists two stretch rows of the project's own, the blocks of the next phase, the macro's rows that wait for the
+amplitude loop to be connected, and one finding on the controller's gate netlist.
 
 ![hound_ladder as drawn](doc/ladder_layout.png)
 
@@ -125,7 +125,8 @@ ladder and its planted layout fault. The four other planted faults, each caught 
 the op-amp without its nulling resistor (caught by the op-amp's margin), the controller's counter with a synchronous
 clear (caught by the logic bench), the bias array with its 4-unit trim groups drawn as 8 units (caught by the
 model's reach at fast: 6.8 % from 10 kHz at the best code) and hound_agc's target drawn with 5 replica units instead
-of 15 (caught by agc_balance: the detector balances at 116 mV at tt, against a floor of 147 mV). The five crossings of `doc/crossings.rst` and the
+of 15 (caught by agc_balance: in `signoff sim` of `agc_det` at tt on commit 2c3a043 with the patch applied, the
+detector balances at 116 mV, against a floor of 147 mV). The five crossings of `doc/crossings.rst` and the
 clock-gap runs of design review R18 were run outside CI.
 
 Active power is the `osc` bench's `power_uw`, the sum of two parts that it also prints. `power_analog_uw` is the
