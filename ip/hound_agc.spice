@@ -1,146 +1,252 @@
-* hound_agc: amplitude loop, a peak detector on drive, a proportional-and-integral controller and the stage's shunt
+* hound_agc: amplitude loop, a square-law detector of d and q, proportional-and-integral control and an attack path
 
-.subckt hound_agc vdd vss drive vref vr vbn ibias run release rmid
+.subckt hound_agc vdd vss ibias vbn vref vr phi1 phi2 run release d q vctl
 
-* release inverter
-XMin releaseb release vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4
-XMip releaseb release vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4
+* enable and release inverters
+XMrun_n runb run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4
+XMrun_p runb run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.4 pd=1.4
+XMrel_n releaseb release vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4
+XMrel_p releaseb release vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.4 pd=1.4
+
+* blanking timer
+* After release a quarter of I_PTAT charges 0.3 pF to the first inverter's threshold in about 60 us. The
+* release step reaches n1 and n2 as a spike that would read as several times the target, so the detector's
+* inputs stay on vref and the integrator on its preset until then.
+XMtc_p tc_top pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMtc_s tcap releaseb tc_top vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.4 pd=1.4
+XMtc_r tcap releaseb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4
+XCtc tcap vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* long devices, so the slow ramp through the threshold draws little
+XMti_p activeb tcap vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.12 ad=0.12 ps=1.4 pd=1.4
+XMti_n activeb tcap vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.12 ad=0.12 ps=1.4 pd=1.4
+XMta_p active activeb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.4 pd=1.4
+XMta_n active activeb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4
+
+* bias
+* ibias is 4 x I_PTAT into W=4 at L=1, so W=1 at L=1 sinks I_PTAT
+XMpb_s pb ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMpb pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* clock phases
+XIp1 vdd vss phi1 phi1b hound_agc_inv
+XIp2 vdd vss phi2 phi2b hound_agc_inv
 
 * input coupling
-* drive's level carries the followers' offset times the stage gain, so the detector sees drive through a MIM,
-* centred on vref by a pseudo-resistor. During the hold the MIM's input sits on vr, close to drive's running
-* level, so the release step does not land on the coupling node.
-XMsn1 drive release cin vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4
-XMsp1 drive releaseb cin vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4
-XMsn2 vr releaseb cin vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4
-XMsp2 vr release cin vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4
-* about 1 pF: 20 times the detector's gate
-XCc ac cin sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XMsa ac releaseb vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4
+* Each gate node is two 0.5 pF units, both from its input, or one from its input and one to vss for the half
+* nodes, or both to vss for the reference nodes, and one squarer gate. The half nodes then carry exactly half
+* the signal, and every node has the same corner.
+XCd1 d gd sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+XCd2 d gd sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+XCd3 d gdh1 sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+XCd4 gdh1 vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+XCd5 d gdh2 sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+XCd6 gdh2 vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+XCd7 gd0 vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+XCd8 gd0 vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+XCq1 q gq sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+XCq2 q gq sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+XCq3 q gqh1 sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+XCq4 gqh1 vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+XCq5 q gqh2 sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+XCq6 gqh2 vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+XCq7 gq0 vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+XCq8 gq0 vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
-* pseudo-resistor from ac to vref
-* a follower-tied pair as in the ladder; two vbn units in series, about I_PTAT/48, put the corner near 1 kHz
-XMra rd vref rtail rtail sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMrb ac ac rtail rtail sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMrla rd rd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMrlb ac rd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMrt1 rtail vbn rt2 vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMrt2 rt2 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* input reset to vref during the hold
+XMrs1 gd releaseb vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4
+XMrs2 gdh1 releaseb vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4
+XMrs3 gdh2 releaseb vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4
+XMrs4 gd0 releaseb vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4
+XMrs5 gq releaseb vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4
+XMrs6 gqh1 releaseb vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4
+XMrs7 gqh2 releaseb vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4
+XMrs8 gq0 releaseb vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4
 
-* peak detector
-* One 4/4 unit follows ac into a hold MIM against a sink of two vbn units in series. Its mean current over a
-* cycle is I0(A/nU_T) times its current at rest, so it balances against the 15 units of the target below where
-* I0(A/nU_T) = 15, a drive amplitude of about 4.3 nU_T whatever the temperature. 0.8 pF lets pk droop 0.5 V/ms.
-XMpk vdd ac pk vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMpks1 pk vbn pks vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMpks2 pks vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XCpk pk vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* switched-capacitor resistors to vref
+* 20 fF at 200 kHz is about 250 Mohm, a corner near 550 Hz on each node. A pseudo-resistor pair would
+* saturate on these swings and take milliseconds to remove an offset; this one stays linear.
+XRgd gd vref phi1 phi1b phi2 phi2b vdd vss hound_agc_scr
+XRgdh1 gdh1 vref phi1 phi1b phi2 phi2b vdd vss hound_agc_scr
+XRgdh2 gdh2 vref phi1 phi1b phi2 phi2b vdd vss hound_agc_scr
+XRgd0 gd0 vref phi1 phi1b phi2 phi2b vdd vss hound_agc_scr
+XRgq gq vref phi1 phi1b phi2 phi2b vdd vss hound_agc_scr
+XRgqh1 gqh1 vref phi1 phi1b phi2 phi2b vdd vss hound_agc_scr
+XRgqh2 gqh2 vref phi1 phi1b phi2 phi2b vdd vss hound_agc_scr
+XRgq0 gq0 vref phi1 phi1b phi2 phi2b vdd vss hound_agc_scr
 
-* target
-* 15 units of the detector's device on vref with the same sink
-XMrf1 vdd vref rf vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMrf2 vdd vref rf vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMrf3 vdd vref rf vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMrf4 vdd vref rf vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMrf5 vdd vref rf vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMrf6 vdd vref rf vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMrf7 vdd vref rf vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMrf8 vdd vref rf vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMrf9 vdd vref rf vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMrf10 vdd vref rf vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMrf11 vdd vref rf vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMrf12 vdd vref rf vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMrf13 vdd vref rf vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMrf14 vdd vref rf vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMrf15 vdd vref rf vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMrfs1 rf vbn rfs vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMrfs2 rfs vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XCrf rf vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* squarers
+* Source-coupled pairs: a pair's common source is an even function of its input difference whatever the
+* device law, so a pair on (d, vref) less a pair on (d/2, d/2) leaves a term in d^2 without the common mode.
+* 0.42/40 as two 0.42/20 in series, at I_PTAT/2 each: moderate inversion, 17 um2 for matching.
+XSd1 vdd gd sd vss hound_agc_square
+XSd2 vdd gd0 sd vss hound_agc_square
+XSdh1 vdd gdh1 sdh vss hound_agc_square
+XSdh2 vdd gdh2 sdh vss hound_agc_square
+XSq1 vdd gq sq vss hound_agc_square
+XSq2 vdd gq0 sq vss hound_agc_square
+XSqh1 vdd gqh1 sqh vss hound_agc_square
+XSqh2 vdd gqh2 sqh vss hound_agc_square
+XMtd sd ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMtdh sdh ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMtq sq ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMtqh sqh ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* pmos bias, one vbn unit
-XMb0 pb vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMb1 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* sum and difference
+* Two PMOS pairs in subthreshold add (sd - sdh) and (sq - sqh) as currents: when the amplitude rises, sd and
+* sq rise, so less current reaches left and more reaches right.
+XMdt dtail pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMda left sd dtail dtail sky130_fd_pr__pfet_01v8_lvt w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMdb right sdh dtail dtail sky130_fd_pr__pfet_01v8_lvt w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMqt qtail pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMqa left sq qtail qtail sky130_fd_pr__pfet_01v8_lvt w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMqb right sqh qtail qtail sky130_fd_pr__pfet_01v8_lvt w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMdl left left vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMdr right right vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
-* integrating OTA
-* one unit of tail into 12 pF: an integral gain near 1100 per second; vint falls as pk rises
-XMit itail pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMia id rf itail itail sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMib vint pk itail itail sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMila id id vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMilb vint id vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XCint vint vss sky130_fd_pr__cap_mim_m3_1 w=78 l=78
+* right turned into a source
+XMrc rp right vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMrp rp rp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
-* proportional OTA
-* Its current lands on the follower's output below, whose resistance is 2nU_T over four units, so the
-* proportional gain is 3/4 and saturates at about 65 mV below vint.
-XMpt1 ptail pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMpt2 ptail pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMpt3 ptail pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMpa pd rf ptail ptail sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMpb vctl pk ptail ptail sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMpla pd pd vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMplb vctl pd vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* error outputs: right - left - target
+* A vbn unit (2/8) sinks I_PTAT/24. Seven units balance the detector near the planned amplitude, eleven
+* mark the attack threshold, about 1.3 times that amplitude.
+XMir eint rp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMil eint left vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XTi eint vbn vss hound_agc_target7
+XMpr eprop rp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMpl eprop left vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XTp eprop vbn vss hound_agc_target7
+XMur eover rp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMul eover left vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XTu eover vbn vss hound_agc_target7
+XMar eatt rp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMal eatt left vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XTa eatt vbn vss hound_agc_target11
+* comparator nodes held low in power-down, so no gate sits at mid-rail
+XMuo eover runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4
+XMao eatt runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4
 
-* follower from vint to vctl
-* with 10 pF on vctl its pole near 900 Hz keeps the detector's ripple off the shunt's gate
-XMft1 ftail pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMft2 ftail pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMft3 ftail pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMft4 ftail pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMfa fd vint ftail ftail sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMfb vctl vctl ftail ftail sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMfla fd fd vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMflb vctl fd vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XCf vctl vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+* comparators
+XIu1 vdd vss eover overb hound_agc_inv
+XIu2 vdd vss overb over hound_agc_inv
+XIa1 vdd vss eatt attrawb hound_agc_inv
+XIa2 vdd vss attrawb attraw hound_agc_inv
 
-* shunt
-* Low threshold, in its own n-well on vr: vr sits within 10 mV of vref, so a standard device would need its gate
-* near 0 V at ss and 0 C. The stage's gain is 1/(1 + R_in G/4), so a conductance of 2.4/R_in takes 37 % off.
-XMsh rmid vctl vr vr sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* attack, armed from the end of the blanking until the amplitude first falls under the target
+XNclear vdd vss activeb over clear hound_agc_nor2
+XNarm1 vdd vss clear armedb armed hound_agc_nor2
+XNarm2 vdd vss activeb armed armedb hound_agc_nor2
+XNatt vdd vss active armed attraw attackb hound_agc_nand3
+XIatt vdd vss attackb attack hound_agc_inv
+XNint vdd vss activeb attack integrate hound_agc_nor2
+XIint vdd vss integrate integrateb hound_agc_inv
+
+* integrator
+* 10 pF with the proportional path's 18 Mohm puts the integral zero near 2700 rad/s
+XSi eint vint integrate integrateb vdd vss hound_agc_switch
+XCi1 vint vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCi2 vint vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* follower from vint to vctl, proportional current on its source
+* A long PMOS in its own n-well at 0.4 I_PTAT: its source resistance, about 30 Mohm near strong inversion,
+* turns the error current into a proportional term, and with 1.5 pF it is a 2f filter near 4 kHz. Its bias is
+* larger than the error current's most negative value (the target), so the follower never cuts off.
+XMfs vctl pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMf1 fmid1 vint vctl vctl sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 as=0.12 ad=0.12 ps=1.4 pd=1.4
+XMf2 fmid2 vint fmid1 vctl sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 as=0.12 ad=0.12 ps=1.4 pd=1.4
+XMf3 vss vint fmid2 vctl sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 as=0.12 ad=0.12 ps=1.4 pd=1.4
+XSp eprop vctl integrate integrateb vdd vss hound_agc_switch
+XCf vctl vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+
+* attack: vctl to vdd, the bottom of the gain range
+XMatt vctl attackb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * preset
-* During the hold a servo sets vpre so that a copy of the shunt conducts like 16 half units of Rin (8 Rin), a
-* gain about 3 % under full, and vint and vctl start there. The servo and its two legs draw current only during
-* the hold.
-XRa1 vr ra1 vss sky130_fd_pr__res_high_po_0p35 l=100
-XRa2 ra1 ra2 vss sky130_fd_pr__res_high_po_0p35 l=100
-XRa3 ra2 ra3 vss sky130_fd_pr__res_high_po_0p35 l=100
-XRa4 ra3 ra4 vss sky130_fd_pr__res_high_po_0p35 l=100
-XRa5 ra4 ra5 vss sky130_fd_pr__res_high_po_0p35 l=100
-XRa6 ra5 ra6 vss sky130_fd_pr__res_high_po_0p35 l=100
-XRa7 ra6 ra7 vss sky130_fd_pr__res_high_po_0p35 l=100
-XRa8 ra7 ra8 vss sky130_fd_pr__res_high_po_0p35 l=100
-XRa9 ra8 ra9 vss sky130_fd_pr__res_high_po_0p35 l=100
-XRa10 ra9 ra10 vss sky130_fd_pr__res_high_po_0p35 l=100
-XRa11 ra10 ra11 vss sky130_fd_pr__res_high_po_0p35 l=100
-XRa12 ra11 ra12 vss sky130_fd_pr__res_high_po_0p35 l=100
-XRa13 ra12 ra13 vss sky130_fd_pr__res_high_po_0p35 l=100
-XRa14 ra13 ra14 vss sky130_fd_pr__res_high_po_0p35 l=100
-XRa15 ra14 ra15 vss sky130_fd_pr__res_high_po_0p35 l=100
-XRa16 ra15 sa vss sky130_fd_pr__res_high_po_0p35 l=100
-XMrep sb vpre vr vr sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* a quarter of ibias each, so both legs drop about 30 mV
-XMsla sa releaseb la vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* During the hold a servo sets vpre so that a copy of the shunt, behind a copy of the follower, conducts like
+* Rin, a cut of about 20 %. vint keeps it through the blanking. The servo draws current during the hold only.
+XRref vr sa vss sky130_fd_pr__res_high_po_0p35 l=200
+XMrep sb vrep vr vr sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XMla sa releaseb la vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMlas la ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMslb sb releaseb lb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMlb sb releaseb lb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMlbs lb ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* servo amplifier, 22 nA so that it slews the 22 pF of vint and vctl within the hold
-XMsva svd sb svt vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMsvb vpre sa svt vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMsvla svd svd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMsvlb vpre svd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMsvs svt releaseb svs vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMsvt svs ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMps1 vint releaseb vpre vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4
-XMps2 vint release vpre vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4
-XMps3 vctl releaseb vpre vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4
-XMps4 vctl release vpre vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4
+XMrfs vrep pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMrf1 rfmid1 vpre vrep vrep sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 as=0.12 ad=0.12 ps=1.4 pd=1.4
+XMrf2 rfmid2 vpre rfmid1 vrep sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 as=0.12 ad=0.12 ps=1.4 pd=1.4
+XMrf3 vss vpre rfmid2 vrep sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 as=0.12 ad=0.12 ps=1.4 pd=1.4
+XMsva svd sa svt vss sky130_fd_pr__nfet_01v8 w=8 l=8 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMsvb vpre sb svt vss sky130_fd_pr__nfet_01v8 w=8 l=8 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMsvla svd svd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMsvlb vpre svd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMsvs svt releaseb svs vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMsvt svs ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XSpre vpre vint releaseb release vdd vss hound_agc_switch
 
-* power-down
-* with the bias gone vctl is pulled to vdd, the full-gain end, so the shunt is off
-XMpd vctl run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4
+* power-down: vctl to vss, the shunt off
+XMpd vctl runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4
 
 * wire loads
-Cwac ac vss 5f
+Cwvint vint vss 10f
 Cwvctl vctl vss 10f
+Cweint eint vss 5f
+Cweprop eprop vss 5f
 .ends hound_agc
+
+* switched-capacitor resistor from node to ref
+.subckt hound_agc_scr node ref phi1 phi1b phi2 phi2b vdd vss
+XSa node x phi1 phi1b vdd vss hound_agc_switch
+XSb x ref phi2 phi2b vdd vss hound_agc_switch
+XC x vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+.ends hound_agc_scr
+
+* squarer device, 0.42/40 as two in series
+.subckt hound_agc_square drain gate source vss
+XMa drain gate mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.4 pd=1.4
+XMb mid gate source vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.4 pd=1.4
+.ends hound_agc_square
+
+* target sinks, multiples of I_PTAT/24 from vbn units
+.subckt hound_agc_target7 node vbn vss
+XM1 node vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XM2 node vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XM3 node vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XM4 node vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XM5 node vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XM6 node vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XM7 node vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+.ends hound_agc_target7
+
+.subckt hound_agc_target11 node vbn vss
+XT7 node vbn vss hound_agc_target7
+XM8 node vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XM9 node vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XM10 node vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XM11 node vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+.ends hound_agc_target11
+
+.subckt hound_agc_inv vdd vss in out
+XMp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.4 pd=1.4
+XMn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4
+.ends hound_agc_inv
+
+.subckt hound_agc_nor2 vdd vss a b out
+XMpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.24 ad=0.24 ps=2.26 pd=2.26
+XMpb out b mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.24 ad=0.24 ps=2.26 pd=2.26
+XMna out a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4
+XMnb out b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4
+.ends hound_agc_nor2
+
+.subckt hound_agc_nand3 vdd vss a b c out
+XMpa out a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.4 pd=1.4
+XMpb out b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.4 pd=1.4
+XMpc out c vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.4 pd=1.4
+XMna out a m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4
+XMnb m1 b m2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4
+XMnc m2 c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4
+.ends hound_agc_nand3
+
+* transmission gate, on while on is high
+.subckt hound_agc_switch a b on onb vdd vss
+XMn a on b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4
+XMp a onb b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4
+.ends hound_agc_switch
