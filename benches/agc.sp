@@ -20,9 +20,12 @@ Rrel rels release 1k
 Xdiv vdd vss run vref hound_divider
 Xladder vdd vss drive n1 n2 node3 vref vbn trim0 trim1 trim2 trim3 hound_ladder
 Xfollow vdd vss ibias run node3 vref vf vr hound_follower
-Xgain vdd vss vf inn drive release rmid hound_gain
+* hound_gain's own shunt (vctl) is held at vss, full gain. hound_agc's lvt PMOS shunt is kept out of the loop,
+* its far side on vr through half of Rin as agc_det.sp sets it, until the amplitude loop is rebuilt for vctl.
+Xgain vdd vss vf vr inn drive release vss hound_gain
 Xopamp vdd vss vr inn drive ibias run release hound_opamp
-Xagc vdd vss drive vref vr vbn ibias run release rmid hound_agc
+Xagc vdd vss drive vref vr vbn ibias run release agcrmid hound_agc
+XRagc agcrmid vr vss sky130_fd_pr__res_high_po_0p35 l=100
 Xout vdd vss drive out ibias run hound_outbuf
 Cload out 0 10p
 
@@ -32,7 +35,7 @@ Cwnode3 node3 vss 15f
 Cwvf vf vss 20f
 Cwvr vr vss 20f
 Cwinn inn vss 10f
-Cwrmid rmid vss 10f
+Cwrmid agcrmid vss 10f
 
 .control
 save v(out) v(xagc.vctl)

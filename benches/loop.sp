@@ -19,7 +19,7 @@ Rvf vsig vf 10k
 Rvr vref vr 10k
 
 * stage under test
-Xgain vdd 0 vf inn drive vdd rmid hound_gain
+Xgain vdd 0 vf vr inn drive vdd 0 hound_gain
 Xopamp vdd 0 vr inn opout ibias vdd vdd hound_opamp
 
 * loop break between the op-amp and drive
@@ -44,7 +44,7 @@ Vwt3 wtrim3 0 {vdd}
 XWdiv vdd vss vdd wvref hound_divider
 XWladder vdd vss wdrive wn1 wn2 wnode3 wvref vbn vss vss vss wtrim3 hound_ladder
 XWfollow vdd vss ibias vdd wnode3 wvref wvf wvr hound_follower
-XWgain vdd vss wvf winn wdrive vdd wrmid hound_gain
+XWgain vdd vss wvf wvr winn wdrive vdd vss hound_gain
 XWopamp vdd vss wvr winn wopout ibias vdd vdd hound_opamp
 XWout vdd vss wdrive wout ibias vdd hound_outbuf
 Cwload wout 0 10p

@@ -17,7 +17,7 @@ Ecopy vcopy 0 vref 0 1
 Vdrive drive vcopy dc 0 ac 1
 Xladder vdd vss drive n1 n2 node3 vref vbn trim0 trim1 trim2 trim3 hound_ladder
 Xfollow vdd vss ibias run node3 vref vf vr hound_follower
-Xgain vdd vss vf inn dout run rmid hound_gain
+Xgain vdd vss vf vr inn dout run vss hound_gain
 Xopamp vdd vss vr inn dout ibias run run hound_opamp
 Xout vdd vss dout out ibias run hound_outbuf
 Cload out 0 10p

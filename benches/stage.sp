@@ -19,7 +19,7 @@ Ecopy vcopy 0 vdiv 0 1
 Vnode3 node3 vcopy dc 0 ac {node_ac}
 Vvref vref vcopy dc 0 ac {vref_ac}
 Xfollow vdd vss ibias run node3 vref vf vr hound_follower
-Xgain vdd vss vf inn drive run rmid hound_gain
+Xgain vdd vss vf vr inn drive run vss hound_gain
 Xopamp vdd vss vr inn drive ibias run run hound_opamp
 Xout vdd vss drive out ibias run hound_outbuf
 Cload out 0 10p

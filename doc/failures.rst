@@ -339,3 +339,35 @@ The loop settles in 3 to 3.6 ms
   them, and no variant brought the 10 % time under 2.1 ms at every corner and code.
   Next: a detector without ripple, for example the quadrature output's out and outq squared and summed, which
   lets the loop run several times faster.
+
+Gain control and power
+----------------------
+
+These were met while adding hound_gain's gain-control shunt and cutting the followers' current (design review
+R25 and R26). Figures are from ``signoff sim`` on the schematics with ``--samples 0``.
+
+Rin and Rf three times larger broke the stage
+  Seen: with the main follower at 1 uA the plan raised Rin and Rf three times, so that the follower's U_T/I stays
+  a small part of Rin. With Rf as 56 units of 600 um (33.6 Mohm), ``loop`` at tt gave a stage lag of 84 degrees
+  at 10 kHz (52 degrees with a smaller Cf, and then 55 degrees of margin), and ``loopgain`` moved the zero-phase
+  point to 6.9 to 7.5 kHz with trim steps of 0.4 to 0.7 % against the 2.2 to 3.1 % of the 1/(32 + code) law.
+  Cause: Rf is a distributed RC line whose time constant goes as R squared at a fixed width of res_high_po, so
+  three times the resistance is nine times the line. At 13 kHz the line's angle omega R C is about 14 rad, and
+  its transfer admittance falls to 0.55 of 1/R at -101 degrees; no lead across it repairs that (a probe of the
+  line alone: 0.99 at -14 degrees for today's Rf, 0.96 at -3.7 degrees with Cf).
+  Fix: Rin stays one 200 um unit and Rf grows from 56 to 59 units to make up the 4 to 5 % of loop gain that the
+  follower's larger output resistance (U_T/I, about 25 kohm, 11 % of Rin) takes; Cf grows to a 10 um square.
+  Loop gain at full gain is then 1.13 to 1.44 over corners and codes.
+
+An lvt shunt spent most of its span in weak inversion
+  Seen: ``gain_law`` with an nfet_01v8_lvt of 0.5/2 in its own p-well on vr: -d ln G / d vctl from a 5 % cut to a
+  loop gain of 0.6 ranged 1.07 to 4.77 per volt over the corners, a spread of 3.6 to 4.2 at each corner against 3.
+  Cause: its onset sits near 1.25 V at slow, which leaves about 0.25 V of vctl to vdd - 0.1 V at 1.62 V, so the
+  device reaches the bottom of the range in moderate inversion, where the slope climbs towards 1/(n U_T). An
+  nfet_01v8 with its body on vss starts later still, and an lvt PMOS on vr, gate falling from vdd, starts about
+  0.35 V above vss at slow, which leaves as little overdrive (a device probe, not run on the loop).
+  Fix: a native nfet_03v3_nvt, whose onset is near 1.0 V at slow even with its body on vss, as four 0.46/0.9 in
+  series (the kit bins it only to L = 0.9); with 0.4 to 0.6 V of overdrive left, most of the span is in strong
+  inversion and the spread is 2.54 to 2.61 at each corner, 2.94 over all three. A single nfet_05v0_nvt of 1/7,
+  binned to long channels, starts 0.1 to 0.2 V later and did not reach 0.6 at tt or slow.
+

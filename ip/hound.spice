@@ -13,7 +13,8 @@ Xdiv vdd vss run vref hound_divider
 * oscillator loop
 Xladder vdd vss drive n1 n2 node3 vref vbn trim0 trim1 trim2 trim3 hound_ladder
 Xfollow vdd vss ibias run node3 vref vf vr hound_follower
-Xgain vdd vss vf inn drive release rmid hound_gain
+* vctl at vss is full gain: the amplitude loop is not in the macro yet
+Xgain vdd vss vf vr inn drive release vss hound_gain
 Xopamp vdd vss vr inn drive ibias run release hound_opamp
 
 * output

@@ -19,11 +19,11 @@ supply of 1.62 to 1.98 V over 0 to 70 C, has a power-down pin and a ready flag.
                              |                                  |
                              +--> hound_follower (replica)      hound_follower (main)
                                            vr                   vf
-                                           +--> hound_opamp <---+ through hound_gain (Rin in two halves, Rf, start hold)
-                                                    |                                      rmid
+                                           +--> hound_opamp <---+ through hound_gain (Rin in two halves, Rf, start hold,
+                                                    |                   shunt from Rin's midpoint to vr on vctl)
                                                   drive --> hound_outbuf --> out (10 pF)
 
- hound_agc (built, not yet connected): drive --> detector, PI control --> shunt from rmid to vr
+ hound_agc (built, not yet connected; its own lvt shunt predates hound_gain's vctl): drive --> detector, PI control
 ```
 
 | Pin | Direction | Function |
@@ -63,6 +63,27 @@ stand-in bias of the AC benches.
 THD at out after settling is -43.1 / -42.6 / -43.7 dBc at code 0 and -44.3 / -44.0 / -44.7 dBc at code 15
 (tt / slow / fast), against -28 dBc today. The missed rows are listed in `signoff/pending`, and
 `doc/failures.rst` records the attempts.
+
+hound_gain now has its own gain control (design review R25), the port vctl: four native nfet_03v3_nvt of
+0.46/0.9 in series from Rin's midpoint to vr, in triode, with the gate on vctl. vctl at vss is full gain, and
+raising it cuts the gain. The `gain_law` bench steps vctl on the opened loop (stand-in bias, as `loopgain`) and
+prints the loop's gain at its zero-phase point at each step. The table above was taken with hound_agc's own
+shunt on Rin's midpoint; the `agc` bench now holds vctl at vss and keeps hound_agc's shunt out of the loop, so its
+figures no longer describe a regulating loop until the amplitude loop is rebuilt for vctl.
+
+| Figure (`gain_law`, signoff sim) | Row | tt | slow | fast |
+|---|---|---|---|---|
+| Loop gain at full gain, codes 0 / 15 |  | 1.327 / 1.254 | 1.442 / 1.383 | 1.216 / 1.132 |
+| Loop gain with vctl at vdd - 0.1 V, the worse code | at most 0.6 | 0.447 | 0.544 | 0.396 |
+| vctl of a 5 % cut, code 0 |  | 1.106 V | 1.038 V | 1.182 V |
+| vctl of a 20 % cut, code 0 |  | 1.205 V | 1.132 V | 1.290 V |
+| vctl of a loop gain of 0.6, codes 0 / 15 |  | 1.478 / 1.409 V | 1.450 / 1.377 V | 1.534 / 1.462 V |
+| -d ln G / d vctl from a 5 % cut to 0.6, least to most |  | 1.01 to 2.64 /V | 1.07 to 2.77 /V | 0.94 to 2.39 /V |
+| Its spread, most over least | at most 3 | 2.61 | 2.59 | 2.54 |
+
+Over all three corners and both codes the slope lies within 0.94 to 2.77 per volt, a spread of 2.94. The
+shunt also raises the op-amp's noise gain, so the zero-phase point moves down by 2.3 to 2.5 % at a 20 % cut and
+by 7 to 12 % at the bottom of the range.
 
 ## Results
 
