@@ -1,4 +1,4 @@
-HOUND ladder: critical gain and 180 degree frequency of the ladder alone at code 8, node3 loaded by the followers
+HOUND ladder: critical gain and 180 degree frequency of the ladder alone at code 8, node3, n1 and n2 loaded by their next stages
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -19,10 +19,13 @@ Vac dac 0 dc 0 ac 1
 Rdrive dsource drive 1k
 Xladder vdd vss drive n1 n2 node3 vref vbn trim0 trim1 trim2 trim3 hound_ladder
 
-* next stage: the followers, as ip/hound.spice connects them
+* next stages: the followers on node3, as ip/hound.spice connects them, and hound_quad on n1 and n2
 Xfollow vdd vss ibias run node3 vref vf vr hound_follower
+Xquad vdd vss ibias run n1 n2 vref d q hound_quad
 Cwnode3 node3 vss 15f
 Cwvf vf vss 20f
+Cd d vss 2p
+Cq q vss 2p
 
 .control
 let codes = vector(3)
