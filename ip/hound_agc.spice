@@ -53,14 +53,14 @@ XCq7 gq0 vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 XCq8 gq0 vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * input reset to vref during the hold
-XMrs1 gd releaseb vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4
-XMrs2 gdh1 releaseb vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4
-XMrs3 gdh2 releaseb vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4
-XMrs4 gd0 releaseb vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4
-XMrs5 gq releaseb vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4
-XMrs6 gqh1 releaseb vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4
-XMrs7 gqh2 releaseb vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4
-XMrs8 gq0 releaseb vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4
+XMrs1 gd releaseb vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.4 pd=1.4
+XMrs2 gdh1 releaseb vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.4 pd=1.4
+XMrs3 gdh2 releaseb vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.4 pd=1.4
+XMrs4 gd0 releaseb vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.4 pd=1.4
+XMrs5 gq releaseb vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.4 pd=1.4
+XMrs6 gqh1 releaseb vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.4 pd=1.4
+XMrs7 gqh2 releaseb vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.4 pd=1.4
+XMrs8 gq0 releaseb vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.4 pd=1.4
 
 * switched-capacitor resistors to vref
 * 20 fF at 200 kHz is about 250 Mohm, a corner near 550 Hz on each node. A pseudo-resistor pair would
@@ -113,15 +113,19 @@ XMrp rp rp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.
 XMir eint rp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMil eint left vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XTi eint vbn vss hound_agc_target7
-XMpr eprop rp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMpl eprop left vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XTp eprop vbn vss hound_agc_target7
+* the proportional copy at twice the scale
+XMpr1 eprop rp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMpr2 eprop rp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMpl1 eprop left vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMpl2 eprop left vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XTp1 eprop vbn vss hound_agc_target7
+XTp2 eprop vbn vss hound_agc_target7
 XMur eover rp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMul eover left vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XTu eover vbn vss hound_agc_target7
 XMar eatt rp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMal eatt left vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XTa eatt vbn vss hound_agc_target11
+XTa eatt vbn vss hound_agc_target14
 * comparator nodes held low in power-down, so no gate sits at mid-rail
 XMuo eover runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4
 XMao eatt runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4
@@ -146,12 +150,13 @@ XIint vdd vss integrate integrateb hound_agc_inv
 XSi eint vint integrate integrateb vdd vss hound_agc_switch
 XCi1 vint vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCi2 vint vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCi3 vint vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * follower from vint to vctl, proportional current on its source
 * A long PMOS in its own n-well at 0.4 I_PTAT: its source resistance, about 30 Mohm near strong inversion,
 * turns the error current into a proportional term, and with 1.5 pF it is a 2f filter near 4 kHz. Its bias is
 * larger than the error current's most negative value (the target), so the follower never cuts off.
-XMfs vctl pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMfs vctl pb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=5 as=0.44 ad=0.44 ps=3.58 pd=3.58
 XMf1 fmid1 vint vctl vctl sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 as=0.12 ad=0.12 ps=1.4 pd=1.4
 XMf2 fmid2 vint fmid1 vctl sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 as=0.12 ad=0.12 ps=1.4 pd=1.4
 XMf3 vss vint fmid2 vctl sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 as=0.12 ad=0.12 ps=1.4 pd=1.4
@@ -159,31 +164,39 @@ XSp eprop vctl integrate integrateb vdd vss hound_agc_switch
 XCf vctl vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 
 * attack: vctl to vdd, the bottom of the gain range
-XMatt vctl attackb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMatt vctl attackb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * preset
 * During the hold a servo sets vpre so that a copy of the shunt, behind a copy of the follower, conducts like
-* Rin, a cut of about 20 %. vint keeps it through the blanking. The servo draws current during the hold only.
-XRref vr sa vss sky130_fd_pr__res_high_po_0p35 l=200
-XMrep sb vrep vr vr sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 as=0.145 ad=0.145 ps=1.58 pd=1.58
-XMla sa releaseb la vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMlas la ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMlb sb releaseb lb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMlbs lb ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMrfs vrep pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* two Rin in series. That sets the loop's gain about 20 % under full, because the shunt also adds lag
+* to the stage. vint keeps it through the blanking. The servo and its legs draw current during
+* the hold only.
+XRref1 vr sref vss sky130_fd_pr__res_high_po_0p35 l=200
+XRref2 sref sa vss sky130_fd_pr__res_high_po_0p35 l=200
+XMrep1 sb vrep rp1 vss sky130_fd_pr__nfet_03v3_nvt w=0.46 l=0.9 as=0.1334 ad=0.1334 ps=1.5 pd=1.5
+XMrep2 rp1 vrep rp2 vss sky130_fd_pr__nfet_03v3_nvt w=0.46 l=0.9 as=0.1334 ad=0.1334 ps=1.5 pd=1.5
+XMrep3 rp2 vrep rp3 vss sky130_fd_pr__nfet_03v3_nvt w=0.46 l=0.9 as=0.1334 ad=0.1334 ps=1.5 pd=1.5
+XMrep4 rp3 vrep vr vss sky130_fd_pr__nfet_03v3_nvt w=0.46 l=0.9 as=0.1334 ad=0.1334 ps=1.5 pd=1.5
+* 2 x I_PTAT a leg drops about 20 mV, well over the servo's offset
+XMla sa releaseb la vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMlas la ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMlb sb releaseb lb vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMlbs lb ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMrfs vrep pb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=5 as=0.44 ad=0.44 ps=3.58 pd=3.58
 XMrf1 rfmid1 vpre vrep vrep sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 as=0.12 ad=0.12 ps=1.4 pd=1.4
 XMrf2 rfmid2 vpre rfmid1 vrep sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 as=0.12 ad=0.12 ps=1.4 pd=1.4
 XMrf3 vss vpre rfmid2 vrep sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 as=0.12 ad=0.12 ps=1.4 pd=1.4
-XMsva svd sa svt vss sky130_fd_pr__nfet_01v8 w=8 l=8 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XMsvb vpre sb svt vss sky130_fd_pr__nfet_01v8 w=8 l=8 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XMsvla svd svd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMsvlb vpre svd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMsvs svt releaseb svs vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMsvt svs ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* servo: lvt PMOS pair on 4 x I_PTAT, so vpre reaches down to 0.2 V
+XMsvt svt1 release vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMsvs svt pb svt1 vdd sky130_fd_pr__pfet_01v8 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMsva svd sa svt svt sky130_fd_pr__pfet_01v8_lvt w=8 l=8 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMsvb vpre sb svt svt sky130_fd_pr__pfet_01v8_lvt w=8 l=8 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMsvla svd svd vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMsvlb vpre svd vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XSpre vpre vint releaseb release vdd vss hound_agc_switch
 
 * power-down: vctl to vss, the shunt off
-XMpd vctl runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4
+XMpd vctl runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.4 pd=1.4
 
 * wire loads
 Cwvint vint vss 10f
@@ -201,8 +214,8 @@ XC x vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * squarer device, 0.42/40 as two in series
 .subckt hound_agc_square drain gate source vss
-XMa drain gate mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.4 pd=1.4
-XMb mid gate source vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.4 pd=1.4
+XMa drain gate mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 as=0.12 ad=0.12 ps=1.4 pd=1.4
+XMb mid gate source vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 as=0.12 ad=0.12 ps=1.4 pd=1.4
 .ends hound_agc_square
 
 * target sinks, multiples of I_PTAT/24 from vbn units
@@ -216,13 +229,10 @@ XM6 node vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=
 XM7 node vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
 .ends hound_agc_target7
 
-.subckt hound_agc_target11 node vbn vss
-XT7 node vbn vss hound_agc_target7
-XM8 node vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XM9 node vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XM10 node vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XM11 node vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
-.ends hound_agc_target11
+.subckt hound_agc_target14 node vbn vss
+XT1 node vbn vss hound_agc_target7
+XT2 node vbn vss hound_agc_target7
+.ends hound_agc_target14
 
 .subckt hound_agc_inv vdd vss in out
 XMp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.4 pd=1.4
@@ -246,7 +256,8 @@ XMnc m2 c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 p
 .ends hound_agc_nand3
 
 * transmission gate, on while on is high
+* L = 0.5: a minimum-length switch leaks nA at fast 70 C, which offsets the integrator and the gate nodes
 .subckt hound_agc_switch a b on onb vdd vss
-XMn a on b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4
-XMp a onb b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4
+XMn a on b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.4 pd=1.4
+XMp a onb b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.4 pd=1.4
 .ends hound_agc_switch
