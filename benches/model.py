@@ -1,5 +1,10 @@
-"""model bench: the block benches at the corner, the model, and one transistor run at code 8."""
+"""model bench: the block benches at the corner, the model, and one transistor run at code 8.
 
+With a drive amplitude (--amplitude, or HOUND_DRIVE_AMPLITUDE), a number in mV or BENCH.FIGURE such as
+agc_det.balance_mv, the model runs regulated at that amplitude instead.
+"""
+
+import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -9,8 +14,9 @@ from hound_tran import RunError, environment
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import measure, noise  # noqa: E402
-from model.blocks import MIDSCALE, Model, run_bench  # noqa: E402
+from model.blocks import MIDSCALE, Model, amplitude_source, drive_amplitude, run_bench  # noqa: E402
 from model.ladder import ModelError, critical  # noqa: E402
+from model.loop import REGULATED, operating_point  # noqa: E402
 from model.transient import LadderTransient  # noqa: E402
 
 BLOCKS = ["ref_short", "pair_iv", "chain", "ladder", "stage", "loopgain"]
@@ -30,7 +36,10 @@ def error_pct(value, reference):
     return 100 * abs(value / reference - 1)
 
 
-def main():
+def main(argv=None):
+    source = amplitude_source("model", argv)
+    if source is not None:
+        return regulated(source)
     try:
         env = environment()
         folder, header, netlist = env["SIGNOFF_DIR"], env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
@@ -48,14 +57,7 @@ def main():
         operating = model.refine(
             lambda parameters: run_bench("ladder_ls", folder, header, netlist, "_operating", parameters))
 
-        # small signals against the AC benches, on their stand-in bias (design review R17)
-        f180, gain = critical(model.ladder)
-        checks = {"critical_gain": (gain, benches["ladder"]["critical_gain"]),
-                  "f180_khz": (f180 / 1e3, benches["ladder"]["f180_khz"])}
-        for code in (0, 15):
-            frequency, loop_gain = model.loop(code, bias="standin").small_signal()
-            checks[f"gain_code{code}"] = (loop_gain, benches["loopgain"][f"gain_code{code}"])
-            checks[f"f180_code{code}_khz"] = (frequency / 1e3, benches["loopgain"][f"f180_code{code}_khz"])
+        checks = small_signal_checks(model, benches)
 
         # large signals at code 8 on the reference's I_PTAT
         loop = model.loop(MIDSCALE)
@@ -78,11 +80,7 @@ def main():
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    figures = []
-    for name, (value, bench) in checks.items():
-        stem = name.removesuffix("_khz")
-        figures += [(name, value), (f"{name}_bench", bench), (f"{stem}_error_pct", error_pct(value, bench))]
-    figures += [
+    figures = checks + [
         ("iptat_na", benches["ref_short"]["iptat_na"]),
         ("pair_vs_mv", benches["pair_iv"]["vs_mv"]),
         ("f_small_hz", f_small),
@@ -103,6 +101,78 @@ def main():
         ("thd_transistor_dbc", thd_transistor),
         ("freq_error_pct", error_pct(frequency, f_transistor)),
     ]
+    figures += list(estimate.items())
+    return measure.print_figures(figures, "model")
+
+
+def small_signal_checks(model, benches):
+    """The model's small-signal figures against the AC benches, on their stand-in bias (design review R17)."""
+    f180, gain = critical(model.ladder)
+    checks = {"critical_gain": (gain, benches["ladder"]["critical_gain"]),
+              "f180_khz": (f180 / 1e3, benches["ladder"]["f180_khz"])}
+    for code in (0, 15):
+        frequency, loop_gain = model.loop(code, bias="standin").small_signal()
+        checks[f"gain_code{code}"] = (loop_gain, benches["loopgain"][f"gain_code{code}"])
+        checks[f"f180_code{code}_khz"] = (frequency / 1e3, benches["loopgain"][f"f180_code{code}_khz"])
+    figures = []
+    for name, (value, bench) in checks.items():
+        stem = name.removesuffix("_khz")
+        figures += [(name, value), (f"{name}_bench", bench), (f"{stem}_error_pct", error_pct(value, bench))]
+    return figures
+
+
+def regulated(source):
+    """The model with drive held at the amplitude loop's target.
+
+    The macro has no amplitude loop yet, so this mode makes no transistor run and prints no freq_error_pct.
+    Wake-up is left out too: with the amplitude clamped it is the amplitude loop's own settling, which its
+    bench measures, not the ladder's.
+    """
+    try:
+        env = environment()
+        folder, header, netlist = env["SIGNOFF_DIR"], env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
+        benches = {name: run_bench(name, folder, header, netlist) for name in BLOCKS}
+        target = drive_amplitude(source, lambda bench: run_bench(bench, folder, header, netlist))
+        model = Model(benches)
+        operating = model.refine(
+            lambda parameters: run_bench("ladder_ls", folder, header, netlist, "_operating", parameters))
+        checks = small_signal_checks(model, benches)
+
+        # code 8 on the reference's I_PTAT, drive held at the target
+        loop = model.loop(MIDSCALE)
+        f_small, gain_small = loop.small_signal()
+        frequency, amplitude, factor = operating_point(loop, REGULATED, target)
+        omega = 2 * math.pi * frequency
+        compression = loop.compression(omega, amplitude)
+        third = loop.distortion(omega, amplitude)
+
+        # the noise bench's table spans 8 to 12 kHz, which a ladder not yet centred for this mode can miss
+        points = noise.NOISE_POINTS_KHZ
+        estimate = {}
+        if 1e3 * points[0] <= frequency <= 1e3 * points[-1]:
+            estimate = noise.estimate(loop, frequency, amplitude, folder, header, netlist)
+        else:
+            print(f"model: no noise estimate, {frequency:.5g} Hz lies outside the noise bench's table",
+                  file=sys.stderr)
+    except (RunError, ModelError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    # the output follower is taken as linear and flat to 3f, so out carries drive's distortion
+    figures = checks + [
+        ("iptat_na", benches["ref_short"]["iptat_na"]),
+        ("pair_vs_mv", benches["pair_iv"]["vs_mv"]),
+        ("f_small_hz", f_small),
+        ("gain_small", gain_small),
+        ("freq_hz", frequency),
+        ("pull_pct", 100 * (frequency / f_small - 1)),
+        ("stage_factor", factor),
+        ("freq_first_pass_hz", operating["ls_freq"]),
+        ("drive_amplitude_mv", 1e3 * amplitude),
+        ("swing_mvpp", 2e3 * amplitude * benches["stage"]["out_gain"]),
+    ]
+    figures += [(f"compression_pair{index}", value) for index, value in enumerate(compression, start=1)]
+    figures += [("thd_dbc", 20 * math.log10(third)), ("h3_dbc", 20 * math.log10(third))]
     figures += list(estimate.items())
     return measure.print_figures(figures, "model")
 

@@ -1,13 +1,15 @@
 """Block benches for the model: run the project's plain decks on a command bench's netlist, read their figures."""
 
+import argparse
 import cmath
 import math
+import os
 import re
 import subprocess
 from pathlib import Path
 
 from model.ladder import LadderFamily, ModelError
-from model.loop import Loop, Stage
+from model.loop import FREE, Loop, Stage, operating_point
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -95,6 +97,43 @@ def required(name, figures, source):
     if bad:
         raise ModelError(f"{source}: {', '.join(bad)} not finite")
     return figures
+
+
+AMPLITUDE_VARIABLE = "HOUND_DRIVE_AMPLITUDE"
+
+
+def amplitude_source(bench, argv=None, environ=None):
+    """A command bench's regulated amplitude source, from --amplitude or HOUND_DRIVE_AMPLITUDE; None runs free."""
+    parser = argparse.ArgumentParser(prog=bench)
+    parser.add_argument("--amplitude", help="regulated drive amplitude: mV peak, or BENCH.FIGURE in mV")
+    source = parser.parse_args(argv).amplitude
+    if source is None:
+        source = (os.environ if environ is None else environ).get(AMPLITUDE_VARIABLE, "")
+    return source.strip() or None
+
+
+def drive_amplitude(source, run):
+    """The regulated drive amplitude in V peak, from source: a number in mV, or BENCH.FIGURE in mV.
+
+    A figure is read from run(bench), which runs that bench at the model's corner; the amplitude loop's
+    detector bench prints its balance as balance_mv.
+    """
+    text = str(source).strip()
+    match = re.fullmatch(r"([a-z]\w*)\.(\w+)", text, flags=re.I)
+    if match:
+        bench, figure = match.groups()
+        figures = run(bench)
+        if figure not in figures:
+            raise ModelError(f"the {bench} bench printed no {figure}")
+        value = figures[figure]
+    else:
+        try:
+            value = float(text)
+        except ValueError as error:
+            raise ModelError(f"drive amplitude {text!r} is neither a number in mV nor BENCH.FIGURE") from error
+    if not (math.isfinite(value) and value > 0):
+        raise ModelError(f"drive amplitude from {text!r} is {value} mV; it must be positive and finite")
+    return 1e-3 * value
 
 
 def ladder_from(figures, chain):
@@ -189,3 +228,7 @@ class Model:
             raise ModelError(f"trim code {code} out of 0..15")
         ratio = self.benches["chain"][f"ratio_code{code}"] * self.bias_scale(bias)
         return Loop(self.family.at(ratio), self.stage, self.pair_vs, third=self.third)
+
+    def frequency(self, code, mode=FREE, drive_amplitude=None):
+        """Oscillation frequency (Hz) at code on the reference's I_PTAT, free-running or regulated."""
+        return operating_point(self.loop(code), mode, drive_amplitude)[0]

@@ -77,6 +77,8 @@ class Loop:
         self.pair_vs = pair_vs
         self.third = third
         self.third_harmonic = None
+        # the amplitude loop's cut of the stage's gain; regulated() sets it, the free-running loop keeps 1
+        self.stage_factor = 1.0
         # warm starts: the last compression, the last crossing and the small-signal crossing
         self._factors = None
         self._last = None
@@ -110,7 +112,8 @@ class Loop:
         c = ladder.capacitance
         triple = 3 * omega
         pickup3 = ladder.pickup(triple)
-        stage3, reference3 = self.stage(triple), self.stage.reference(triple)
+        stage3 = self.stage_factor * self.stage(triple)
+        reference3 = self.stage_factor * self.stage.reference(triple)
         factors = np.array(start, dtype=complex)
         third = np.zeros(3, dtype=complex)
         for _ in range(iterations):
@@ -154,7 +157,8 @@ class Loop:
         else:
             factors = np.ones(3)
         x = self.ladder.phasors(omega, factors)
-        return self.stage(omega) * x[2] + self.stage.reference(omega) * self.ladder.pickup(omega, factors) * x[0]
+        response = self.stage(omega) * x[2] + self.stage.reference(omega) * self.ladder.pickup(omega, factors) * x[0]
+        return self.stage_factor * response
 
     def phase(self, omega, drive_amplitude=0.0):
         """The loop's phase in radians, between -3pi/2 and pi/2.
@@ -200,6 +204,7 @@ class Loop:
 
         The gain at zero phase falls as the drive grows, so the root in log amplitude is bracketed.
         """
+        self.stage_factor = 1.0
         _, small = self.small_signal()
         if small <= 1:
             raise ModelError(f"the small-signal loop gain is {small:.4f}, so the loop does not oscillate")
@@ -215,6 +220,72 @@ class Loop:
             raise ModelError(f"the loop gain is still above one at a drive of {math.exp(high):.3g} V")
         amplitude = math.exp(bracketed_root(excess, low, high, tolerance=1e-9))
         return self.zero_phase(amplitude) / (2 * math.pi), amplitude
+
+    def regulated(self, drive_amplitude, tolerance=1e-10, iterations=100):
+        """Frequency (Hz) and stage factor where the loop holds drive at drive_amplitude (V peak).
+
+        The amplitude loop scales the stage's gain by a real factor until the loop gain at its zero-phase point
+        is exactly one at the given drive, so the pairs' residual compression at that drive sets the frequency.
+        We scale the path from vref by the same factor. A shunt at Rin's midpoint cuts that path by
+        (1 + kG)/(1 + G) rather than k, but with G near 56 the two differ by under 1 % of a small term. The
+        gain element's own change of the stage's lag is not modelled. With the third harmonic on, the factor
+        also sets the loop's gain at 3w, so the two are iterated together.
+        """
+        if not (math.isfinite(drive_amplitude) and drive_amplitude > 0):
+            raise ModelError(f"the regulated drive amplitude must be positive and finite, got {drive_amplitude}")
+        self.stage_factor = 1.0
+        if self._small is None:
+            self.small_signal()
+        self._factors = None
+        factor = 1.0
+        for _ in range(iterations):
+            self.stage_factor = factor
+            omega = self.zero_phase(drive_amplitude)
+            updated = factor / abs(self.gain(omega, drive_amplitude))
+            if abs(updated - factor) <= tolerance * factor:
+                break
+            factor = updated
+        else:
+            raise ModelError(f"the stage factor did not settle at a drive of {drive_amplitude:.4g} V")
+        self.stage_factor = updated
+        # the free-running amplitude itself is within reach, with no cut at all
+        if updated > 1 + 1e-6:
+            raise ModelError(f"the loop gain at a drive of {1e3 * drive_amplitude:.4g} mV is "
+                             f"{1 / updated:.4f}, under one, so the loop settles below it with the full gain")
+        return omega / (2 * math.pi), updated
+
+    def distortion(self, omega, drive_amplitude):
+        """Third harmonic of drive over its fundamental, from the harmonic balance at the operating point.
+
+        The pairs' tanh is odd, so only odd harmonics arise. The fifth is left out, because the tanh's
+        fifth-order term is about 0.1 a^2 of its third at a pair amplitude of a V_s.
+        """
+        factors = self.compression(omega, drive_amplitude, self._factors)
+        self.harmonic_compression(omega, drive_amplitude, factors)
+        return abs(self.third_harmonic[3]) / drive_amplitude
+
+
+FREE = "free"
+REGULATED = "regulated"
+
+
+def operating_point(loop, mode, drive_amplitude=None):
+    """Frequency (Hz), drive amplitude (V peak) and stage factor of the loop in the given mode.
+
+    free: the pairs' compression alone sets the amplitude, at the stage's full gain (the macro as built).
+    regulated: the amplitude loop holds drive at drive_amplitude and cuts the stage's gain to suit.
+    """
+    if mode == FREE:
+        if drive_amplitude is not None:
+            raise ModelError("the free-running loop sets its own amplitude; none may be given")
+        frequency, amplitude = loop.steady_state()
+        return frequency, amplitude, 1.0
+    if mode == REGULATED:
+        if drive_amplitude is None:
+            raise ModelError("the regulated loop needs the drive amplitude")
+        frequency, factor = loop.regulated(drive_amplitude)
+        return frequency, drive_amplitude, factor
+    raise ModelError(f"unknown mode {mode!r}; {FREE!r} or {REGULATED!r}")
 
 
 def bracketed_root(function, low, high, tolerance=1e-12, iterations=200):

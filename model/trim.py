@@ -29,3 +29,17 @@ def best(measured, target=TARGET_HZ):
 
 def error_pct(frequency, target=TARGET_HZ):
     return abs(frequency - target) / target * 100
+
+
+def search(frequency_at, target=TARGET_HZ):
+    """One-point trim on any source of frequencies: mid-scale, the computed code and its neighbour.
+
+    frequency_at(code) gives the frequency at a code, for example the model's in either of its modes.
+    Returns the computed code, the chosen code and every frequency taken.
+    """
+    measured = {MIDSCALE: frequency_at(MIDSCALE)}
+    ideal, codes = candidates(measured[MIDSCALE], target)
+    for code in codes:
+        if code not in measured:
+            measured[code] = frequency_at(code)
+    return ideal, best({code: measured[code] for code in codes}, target), measured

@@ -259,3 +259,153 @@ def test_compose_sets_parameters_and_refuses_unknown_ones(tmp_path):
     assert f".include {blocks.ROOT / 'benches/x.inc'}" in text
     with pytest.raises(ModelError, match="no single .param"):
         blocks.compose(deck, "h.spice", "n.spice", {"ls_third": 0.01})
+
+
+# regulated loop
+
+def closed_form_regulated(resistance, capacitance, vs, amplitude, stage_gain):
+    """Ideal ladder with pair i at g N_i, solved by hand: 180 degrees where u1 u2 u3 = u1 + 2 u2 + 3 u3.
+
+    With p_i = -j u_i and u_i = g N_i / w, drive over node 3 is D = 1 + p1 + 2 p2 + 3 p3 + p1 p2 + 2 p1 p3
+    + 2 p2 p3 + p1 p2 p3, whose imaginary part vanishes at w^2 = g^2 N1 N2 N3 / (N1 + 2 N2 + 3 N3). The
+    compressions are iterated on the exact describing function.
+    """
+    g = 1 / (resistance * capacitance)
+    factors = np.ones(3)
+    for _ in range(200):
+        omega = g * math.sqrt(np.prod(factors) / (factors[0] + 2 * factors[1] + 3 * factors[2]))
+        p = -1j * g * factors / omega
+        d = (1 + p[0] + 2 * p[1] + 3 * p[2] + p[0] * p[1] + 2 * p[0] * p[2] + 2 * p[1] * p[2]
+             + p[0] * p[1] * p[2])
+        x3 = 1 / d
+        x2 = (1 + p[2]) * x3
+        x1 = (2 + p[1]) * x2 - x3
+        factors = np.array([tanh_gain(abs(x) * amplitude / vs) for x in (x1, x2, x3)])
+    return omega, abs(d) / stage_gain, (x1, x2, x3)
+
+
+def test_regulated_loop_on_an_ideal_ladder_matches_the_closed_form():
+    resistance, capacitance, vs, amplitude = 3.3e6, 2e-12, 0.08, 0.15
+    loop = Loop(ideal(resistance, capacitance), flat_stage(29 * 1.3), vs, third=False)
+    f_small, _ = loop.small_signal()
+    frequency, factor = loop.regulated(amplitude)
+    omega, expected_factor, _ = closed_form_regulated(resistance, capacitance, vs, amplitude, 29 * 1.3)
+    assert frequency == pytest.approx(omega / (2 * math.pi), rel=1e-6)
+    assert factor == pytest.approx(expected_factor, rel=1e-6)
+    # n1 at 0.31 of drive, 46 mV against V_s = 80 mV: pair 1 compresses by 8 %, the loop falls 3.6 %
+    assert 100 * (frequency / f_small - 1) == pytest.approx(-3.616, abs=1e-3)
+    assert abs(loop.gain(2 * math.pi * frequency, amplitude)) == pytest.approx(1, abs=1e-9)
+
+
+def test_regulated_pull_follows_the_square_of_a_small_amplitude():
+    # N_i = 1 - (x_i A / V_s)^2 / 4 with |x| = sqrt(79), sqrt(7), 1 over 29 at the textbook point, and the
+    # 180 degree condition weights the three drops by 5/6, 4/6 and 3/6: pull = -(71 / 6728) (A / V_s)^2
+    vs, amplitude = 0.08, 0.02
+    loop = Loop(ideal(3.3e6, 2e-12), flat_stage(29 * 1.3), vs, third=False)
+    f_small, _ = loop.small_signal()
+    frequency, factor = loop.regulated(amplitude)
+    assert frequency / f_small - 1 == pytest.approx(-71 / 6728 * (amplitude / vs) ** 2, rel=2e-2)
+    assert factor == pytest.approx(1 / 1.3, rel=1e-3)
+
+
+def test_regulated_third_harmonic_matches_the_cubic_term():
+    # tanh x = x - x^3/3, so pair i sources a third harmonic of -G X_i^3 / (12 V_s^2); the linear ladder and
+    # the cut stage at 3w then give drive's third harmonic
+    resistance, capacitance, vs, amplitude, stage_gain = 3.3e6, 2e-12, 0.08, 0.005, 29 * 1.3
+    loop = Loop(ideal(resistance, capacitance), flat_stage(stage_gain), vs, third=True)
+    frequency, factor = loop.regulated(amplitude)
+    measured = loop.distortion(2 * math.pi * frequency, amplitude)
+
+    omega, _, phasors = closed_form_regulated(resistance, capacitance, vs, amplitude, stage_gain)
+    conductance = 1 / resistance
+    sources = [-conductance * (x * amplitude) ** 3 / (12 * vs ** 2) for x in phasors]
+    y = 3j * omega * capacitance
+    gain = factor * stage_gain
+    # unknowns v1, v2, v3 and drive at 3w
+    matrix = np.array([[2 * y + conductance, -y, 0, -y],
+                       [-y, 2 * y + conductance, -y, 0],
+                       [0, -y, y + conductance, 0],
+                       [0, 0, gain, 1]])
+    drive = np.linalg.solve(matrix, -np.array([*sources, 0]))[3]
+    assert measured == pytest.approx(abs(drive) / amplitude, rel=2e-3)
+
+
+def test_regulated_at_the_free_running_amplitude_needs_the_full_gain():
+    loop = Loop(ideal(3.3e6, 2e-12), flat_stage(29 * 1.3), 0.08, third=False)
+    frequency, amplitude = loop.steady_state()
+    regulated_frequency, factor = loop.regulated(amplitude)
+    assert factor == pytest.approx(1, abs=1e-7)
+    assert regulated_frequency == pytest.approx(frequency, rel=1e-7)
+    # the free-running solution afterwards is the same again, at the full gain
+    assert loop.steady_state() == pytest.approx((frequency, amplitude), rel=1e-9)
+
+
+@pytest.mark.parametrize("amplitude", [0.0, -0.15, float("nan"), float("inf")])
+def test_regulated_loop_refuses_a_bad_amplitude(amplitude):
+    loop = Loop(ideal(3.3e6, 2e-12), flat_stage(29 * 1.3), 0.08)
+    with pytest.raises(ModelError, match="positive and finite"):
+        loop.regulated(amplitude)
+
+
+def test_regulated_loop_refuses_an_amplitude_beyond_its_reach():
+    loop = Loop(ideal(3.3e6, 2e-12), flat_stage(29 * 1.3), 0.08, third=False)
+    _, amplitude = loop.steady_state()
+    with pytest.raises(ModelError, match="under one"):
+        loop.regulated(1.2 * amplitude)
+
+
+def test_operating_point_takes_its_mode_explicitly():
+    from model.loop import FREE, REGULATED, operating_point
+
+    loop = Loop(ideal(3.3e6, 2e-12), flat_stage(29 * 1.3), 0.08, third=False)
+    frequency, amplitude, factor = operating_point(loop, REGULATED, 0.15)
+    assert (amplitude, factor) == (0.15, loop.stage_factor)
+    free = operating_point(loop, FREE)
+    assert free[2] == 1.0 and free[1] > 0.15 and free[0] < frequency
+    with pytest.raises(ModelError, match="needs the drive amplitude"):
+        operating_point(loop, REGULATED)
+    with pytest.raises(ModelError, match="none may be given"):
+        operating_point(loop, FREE, 0.15)
+    with pytest.raises(ModelError, match="unknown mode"):
+        operating_point(loop, "agc", 0.15)
+
+
+def test_drive_amplitude_from_a_number_or_a_bench_figure():
+    def run(bench):
+        assert bench == "agc_det"
+        return {"balance_mv": 163.0, "slope_mv_per_mv": 0.4, "negative_mv": -2.0}
+
+    assert blocks.drive_amplitude("150", run) == pytest.approx(0.150)
+    assert blocks.drive_amplitude(" agc_det.balance_mv ", run) == pytest.approx(0.163)
+    for source, message in (("0", "positive"), ("-150", "positive"), ("nan", "positive"),
+                            ("agc_det.missing_mv", "printed no"), ("agc_det.negative_mv", "positive"),
+                            ("150 mV", "neither")):
+        with pytest.raises(ModelError, match=message):
+            blocks.drive_amplitude(source, run)
+
+
+def test_amplitude_source_from_the_argument_then_the_environment():
+    variable = blocks.AMPLITUDE_VARIABLE
+    assert blocks.amplitude_source("model", [], {}) is None
+    assert blocks.amplitude_source("model", [], {variable: "  "}) is None
+    assert blocks.amplitude_source("model", [], {variable: "163"}) == "163"
+    assert blocks.amplitude_source("model", ["--amplitude", "agc_det.balance_mv"], {variable: "163"}) == \
+        "agc_det.balance_mv"
+
+
+def test_trim_search_on_regulated_frequencies():
+    from model import trim
+
+    # a regulated loop 4 % over 10 kHz at mid-scale, each code a step of 1/(32 + code)
+    frequencies = {code: 10.4e3 * (32 + code) / 40 for code in trim.CODES}
+    taken = []
+
+    def frequency_at(code):
+        taken.append(code)
+        return frequencies[code]
+
+    ideal, code, measured = trim.search(frequency_at)
+    assert ideal == pytest.approx(40 / 1.04 - 32)
+    assert code == 6
+    assert sorted(taken) == [6, 7, 8]
+    assert measured == {c: frequencies[c] for c in (6, 7, 8)}
