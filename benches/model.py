@@ -70,7 +70,7 @@ def main(argv=None):
         thd, levels = measure.distortion(times, drive, start)
         f_time = measure.frequency(times, drive, start)
         wakeup = RELEASE_CLOCKS / CLOCK_HZ + measure.wakeup(times, drive, 0.0)
-        estimate = noise.estimate(loop, frequency, amplitude, folder, header, netlist)
+        estimate = noise_estimate(loop, frequency, amplitude, folder, header, netlist)
 
         start = time[-1] - TRANSISTOR_WINDOW
         f_transistor = measure.frequency(time, out, start)
@@ -103,6 +103,19 @@ def main(argv=None):
     ]
     figures += list(estimate.items())
     return measure.print_figures(figures, "model")
+
+
+def noise_estimate(loop, frequency, amplitude, folder, header, netlist):
+    """The phase-noise estimates, or none where the frequency lies outside the noise bench's table.
+
+    The table spans 8 to 12 kHz. A ladder centred for the other mode runs outside it (code 8 of the
+    ladder centred for the regulated loop runs near 7.3 kHz free), and the estimates are no row.
+    """
+    points = noise.NOISE_POINTS_KHZ
+    if 1e3 * points[0] <= frequency <= 1e3 * points[-1]:
+        return noise.estimate(loop, frequency, amplitude, folder, header, netlist)
+    print(f"model: no noise estimate, {frequency:.5g} Hz lies outside the noise bench's table", file=sys.stderr)
+    return {}
 
 
 def small_signal_checks(model, benches):
@@ -145,15 +158,7 @@ def regulated(source):
         omega = 2 * math.pi * frequency
         compression = loop.compression(omega, amplitude)
         third = loop.distortion(omega, amplitude)
-
-        # the noise bench's table spans 8 to 12 kHz, which a ladder not yet centred for this mode can miss
-        points = noise.NOISE_POINTS_KHZ
-        estimate = {}
-        if 1e3 * points[0] <= frequency <= 1e3 * points[-1]:
-            estimate = noise.estimate(loop, frequency, amplitude, folder, header, netlist)
-        else:
-            print(f"model: no noise estimate, {frequency:.5g} Hz lies outside the noise bench's table",
-                  file=sys.stderr)
+        estimate = noise_estimate(loop, frequency, amplitude, folder, header, netlist)
     except (RunError, ModelError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
