@@ -9,10 +9,10 @@ XMrel_n releaseb release vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 a
 XMrel_p releaseb release vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.4 pd=1.4
 
 * blanking timer
-* After release a quarter of I_PTAT charges 0.3 pF to the first inverter's threshold in about 60 us. The
+* After release an eighth of I_PTAT charges 0.3 pF to the first inverter's threshold in about 60 us. The
 * release step reaches n1 and n2 as a spike that would read as several times the target, so the detector's
 * inputs stay on vref and the integrator on its preset until then.
-XMtc_p tc_top pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMtc_p tc_top pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMtc_s tcap releaseb tc_top vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.4 pd=1.4
 XMtc_r tcap releaseb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4
 XCtc tcap vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
@@ -108,8 +108,9 @@ XMrc rp right vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd
 XMrp rp rp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * error outputs: right - left - target
-* A vbn unit (2/8) sinks I_PTAT/24. Seven units balance the detector near the planned amplitude, eleven
-* mark the attack threshold, about 1.3 times that amplitude.
+* A vbn unit (2/8) sinks I_PTAT/24. Seven units balance the detector near the planned amplitude, 21
+* mark the attack threshold, about 1.8 times that amplitude, so that the attack takes the release excursion
+* and leaves the rest to the integrator.
 XMir eint rp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMil eint left vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XTi eint vbn vss hound_agc_target7
@@ -120,12 +121,18 @@ XMpl1 eprop left vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58
 XMpl2 eprop left vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XTp1 eprop vbn vss hound_agc_target7
 XTp2 eprop vbn vss hound_agc_target7
-XMur eover rp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMul eover left vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XTu eover vbn vss hound_agc_target7
-XMar eatt rp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMal eatt left vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XTa eatt vbn vss hound_agc_target14
+* comparators' copies, cascoded on vref, so that each node swings through the inverter's threshold within a
+* few % of its own balance
+XMur eover_p rp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMuc eover vref eover_p eover_p sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMun eover vref eover_n vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMul eover_n left vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XTu eover_n vbn vss hound_agc_target7
+XMar eatt_p rp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMac eatt vref eatt_p eatt_p sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMan eatt vref eatt_n vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMal eatt_n left vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XTa eatt_n vbn vss hound_agc_target21
 * comparator nodes held low in power-down, so no gate sits at mid-rail
 XMuo eover runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4
 XMao eatt runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4
@@ -137,7 +144,12 @@ XIa1 vdd vss eatt attrawb hound_agc_inv
 XIa2 vdd vss attrawb attraw hound_agc_inv
 
 * attack, armed from the end of the blanking until the amplitude first falls under the target
-XNclear vdd vss activeb over clear hound_agc_nor2
+* The under-target flag must stay for about a quarter cycle before it disarms, while the over-target flag
+* acts at once, because the attack's own step on drive's level reaches n1 and n2 as a short dip.
+XIuf vdd vss over overfb hound_agc_slowinv
+XCuf overfb vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XIuf2 vdd vss overfb overf hound_agc_inv
+XNclear vdd vss activeb overf clear hound_agc_nor2
 XNarm1 vdd vss clear armedb armed hound_agc_nor2
 XNarm2 vdd vss activeb armed armedb hound_agc_nor2
 XNatt vdd vss active armed attraw attackb hound_agc_nand3
@@ -229,10 +241,11 @@ XM6 node vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=
 XM7 node vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
 .ends hound_agc_target7
 
-.subckt hound_agc_target14 node vbn vss
+.subckt hound_agc_target21 node vbn vss
 XT1 node vbn vss hound_agc_target7
 XT2 node vbn vss hound_agc_target7
-.ends hound_agc_target14
+XT3 node vbn vss hound_agc_target7
+.ends hound_agc_target21
 
 .subckt hound_agc_inv vdd vss in out
 XMp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.4 pd=1.4
@@ -254,6 +267,12 @@ XMna out a m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 p
 XMnb m1 b m2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4
 XMnc m2 c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4
 .ends hound_agc_nand3
+
+* inverter that falls at once and rises through a long PMOS, a few nA into its load
+.subckt hound_agc_slowinv vdd vss in out
+XMp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 as=0.12 ad=0.12 ps=1.4 pd=1.4
+XMn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4
+.ends hound_agc_slowinv
 
 * transmission gate, on while on is high
 * L = 0.5: a minimum-length switch leaks nA at fast 70 C, which offsets the integrator and the gate nodes
