@@ -21,7 +21,7 @@ Vt3 trim3 0 {vdd*floor(code/8)}
 Xdiv vdd vss run vref hound_divider
 Xladder vdd vss drive n1 n2 node3 vref vbn trim0 trim1 trim2 trim3 hound_ladder
 Xfollow vdd vss ibias run node3 vref vf vr hound_follower
-Xgain vdd vss vf inn dout run rmid hound_gain
+Xgain vdd vss vf vr inn dout run vss hound_gain
 Xopamp vdd vss vr inn dout ibias run run hound_opamp
 Xout vdd vss dout out ibias run hound_outbuf
 Cload out 0 10p
@@ -61,7 +61,8 @@ while k < 3
   echo "f0_khz_code$&c = $&fk"
   set fz = "$&fz"
 
-  * d and q at that frequency. Both ports are inverted, so -d lies on drive and -q 90 degrees ahead of it.
+  * d and q at that frequency. Both ports are inverted. -d lies 11 to 15 degrees behind drive and -q
+  * 90 degrees ahead of -d.
   ac lin 1 $fz $fz
   let loop = mag(v(dout)/v(drive))
   let dgain = mag(v(d)/v(drive))
