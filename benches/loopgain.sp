@@ -22,6 +22,11 @@ Xout vdd vss dout out ibias run hound_outbuf
 Cload out 0 10p
 Vinj drive dout dc 0 ac 1
 
+* hound_quad on n1 and n2 as it sits in the macro, with the detector's 2 pF on each output
+Xquad vdd vss ibias run n1 n2 vref d q hound_quad
+Cd d vss 2p
+Cq q vss 2p
+
 * top-level wire loads
 Cwdrive drive vss 40f
 Cwnode3 node3 vss 15f
