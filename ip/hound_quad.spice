@@ -38,15 +38,19 @@ XMq2 qo fr qt vss sky130_fd_pr__nfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16
 XMq3 qm qm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ mirror load, lvt as the output device
 XMq4 qo qm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ mirror load
 XMq6 q qo vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=2 as=2.03 ad=2.03 ps=14.58 pd=14.58 $ output, at the mirror load's current density
-* The sink sets how fast q can fall. At 600 mV on drive q swings about 0.85 V into Rfq, Rqd and the
-* detector's 2 pF, and with 8 units it fell only 0.42 V below its level against 0.84 V above at tt.
+* The sink sets how fast q can fall. At 600 mV on drive q swings about 0.86 V into Rfq, Rqd and the
+* detector's 2 pF. 12 units let it fall 0.82 V at tt, and 14 take it down to 60 mV, as far from vss as
+* the PMOS takes it from vdd.
 XMq7 q ibias vss vss sky130_fd_pr__nfet_01v8 w=14 l=1 as=4.06 ad=4.06 ps=28.58 pd=28.58 $ output sink, 14 x I_PTAT
 XMqoff qo run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ run low holds the output device off
-XCqc qo q sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ Miller, 0.1 pF
+XCqc qo q sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ Miller, 0.1 pF; q's summer lags about 8.5 degrees in all at 13.75 kHz
 * Cqf across Rfq lags q by about 6 degrees. It follows the poly and MIM corners as hound_gain's Cf
 * does, so q's lag tracks where the loop sits on the ladder from slow to fast.
 XCqf qn q sky130_fd_pr__cap_mim_m3_1 w=10.09 l=10.09 $ 0.21 pF
-* Rfq, 24 segments of 249.73 um
+* Rfq, 24 segments of 249.73 um, about 6 Mohm
+* Rfq and Rfd are 1.5 times what twice the gain alone needs, and the weights are scaled alike. The
+* resistors then draw less of the outputs' current, so that at 600 mV on drive d and q clip at the rails
+* instead of slewing down on their sinks.
 XRfq1 qn fq1 vss sky130_fd_pr__res_high_po_0p35 l=249.73
 XRfq2 fq1 fq2 vss sky130_fd_pr__res_high_po_0p35 l=249.73
 XRfq3 fq2 fq3 vss sky130_fd_pr__res_high_po_0p35 l=249.73
@@ -98,10 +102,10 @@ XMd4 do dm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 as=0.58 ad=0.58 ps=4.58 p
 XMd6 d do vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ output, at the mirror load's current density
 XMd7 d ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ output sink, 10 x I_PTAT, so that d falls as far as it rises at 600 mV on drive
 XMdoff do run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ run low holds the output device off
-* Cdc is five times q's Miller capacitor on purpose. d then lags q by about 5 degrees more, in proportion
-* to frequency as the inverting stage's own lag grows, which keeps q - d within a degree from code 0 to 15.
+* Cdc is five times q's Miller capacitor on purpose. d's stage then lags more than q's, in proportion to
+* frequency as the inverting stage's own lag grows, which keeps q - d within a degree from code 0 to 15.
 XCdc do d sky130_fd_pr__cap_mim_m3_1 w=15.45 l=15.45 $ Miller, 0.49 pF
-* Rfd, 24 segments of 249.73 um
+* Rfd, 24 segments of 249.73 um, as Rfq
 XRfd1 dn fd1 vss sky130_fd_pr__res_high_po_0p35 l=249.73
 XRfd2 fd1 fd2 vss sky130_fd_pr__res_high_po_0p35 l=249.73
 XRfd3 fd2 fd3 vss sky130_fd_pr__res_high_po_0p35 l=249.73

@@ -40,16 +40,16 @@ def output_stage(name, units):
             "units": units}
 
 
-def segments(resistor):
+def describe(resistor):
     count, length = resistor
     return f"{count} segment{'s' if count > 1 else ''} of {fmt(length)} um"
 
 
-def chain(name, start, end, segments, length, prefix, sidewall):
+def chain(name, start, end, count, length, prefix, sidewall):
     """Series segments from start to end; half of each segment's sidewall goes to each of its ends."""
-    nodes = [start] + [f"{prefix}{index}" for index in range(1, segments)] + [end]
+    nodes = [start] + [f"{prefix}{index}" for index in range(1, count)] + [end]
     lines = []
-    for index in range(segments):
+    for index in range(count):
         lines.append(f"XR{name}{index + 1} {nodes[index]} {nodes[index + 1]} vss "
                      f"sky130_fd_pr__res_high_po_0p35 l={fmt(length)}\n")
         for node in nodes[index:index + 2]:
@@ -60,18 +60,19 @@ def chain(name, start, end, segments, length, prefix, sidewall):
 def render():
     sidewall = {}
     text = HEAD + BODY.format(cqc=fmt(CQC_SIDE), cqf=fmt(CQF_SIDE), **output_stage("q", Q_SINK))
-    text += f"* Rfq, {segments(RFQ)}\n"
+    text += f"* Rfq, {describe(RFQ)}, about 6 Mohm\n"
+    text += RF_NOTE
     text += chain("fq", "qn", "q", *RFQ, "fq", sidewall)
-    text += f"* n1 weight, {segments(RAQ)}\n"
+    text += f"* n1 weight, {describe(RAQ)}\n"
     text += chain("aq", "f1", "qn", *RAQ, "aq", sidewall)
-    text += f"* n2 weight, {segments(RBQ)}\n"
+    text += f"* n2 weight, {describe(RBQ)}\n"
     text += chain("bq", "f2", "qn", *RBQ, "bq", sidewall)
     text += SUMMER_D.format(cdc=fmt(CDC_SIDE), **output_stage("d", D_SINK))
-    text += f"* Rfd, {segments(RFD)}\n"
+    text += f"* Rfd, {describe(RFD)}, as Rfq\n"
     text += chain("fd", "dn", "d", *RFD, "fd", sidewall)
-    text += f"* n1 weight, {segments(RAD)}\n"
+    text += f"* n1 weight, {describe(RAD)}\n"
     text += chain("ad", "f1", "dn", *RAD, "ad", sidewall)
-    text += f"* q weight, {segments(RQD)}\n"
+    text += f"* q weight, {describe(RQD)}\n"
     text += chain("qd", "q", "dn", *RQD, "qd", sidewall)
     text += CQD.format(cqd=fmt(CQD_SIDE))
     text += "\n* poly sidewall\n* 55 aF/um an edge, half of each segment's at each end, as in hound_gain\n"
@@ -79,6 +80,11 @@ def render():
         text += f"Cs{node} {node} vss {{{farads * 1e15:.2f}f*sw_fox_poly_cap}}\n"
     return text + WIRES
 
+
+RF_NOTE = """* Rfq and Rfd are 1.5 times what twice the gain alone needs, and the weights are scaled alike. The
+* resistors then draw less of the outputs' current, so that at 600 mV on drive d and q clip at the rails
+* instead of slewing down on their sinks.
+"""
 
 HEAD = """* hound_quad: followers on n1 and n2, and the d and q summers for the amplitude detector
 * Typed out by scripts/gen_hound_quad.py; edit the script, not this file.
@@ -122,11 +128,12 @@ XMq2 qo fr qt vss sky130_fd_pr__nfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16
 XMq3 qm qm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ mirror load, lvt as the output device
 XMq4 qo qm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ mirror load
 XMq6 q qo vdd vdd sky130_fd_pr__pfet_01v8_lvt {q6} $ output, at the mirror load's current density
-* The sink sets how fast q can fall. At 600 mV on drive q swings about 0.85 V into Rfq, Rqd and the
-* detector's 2 pF, and with 8 units it fell only 0.42 V below its level against 0.84 V above at tt.
+* The sink sets how fast q can fall. At 600 mV on drive q swings about 0.86 V into Rfq, Rqd and the
+* detector's 2 pF. 12 units let it fall 0.82 V at tt, and 14 take it down to 60 mV, as far from vss as
+* the PMOS takes it from vdd.
 XMq7 q ibias vss vss sky130_fd_pr__nfet_01v8 {q7} $ output sink, {units} x I_PTAT
 XMqoff qo run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ run low holds the output device off
-XCqc qo q sky130_fd_pr__cap_mim_m3_1 w={cqc} l={cqc} $ Miller, 0.1 pF
+XCqc qo q sky130_fd_pr__cap_mim_m3_1 w={cqc} l={cqc} $ Miller, 0.1 pF; q's summer lags about 8.5 degrees in all at 13.75 kHz
 * Cqf across Rfq lags q by about 6 degrees. It follows the poly and MIM corners as hound_gain's Cf
 * does, so q's lag tracks where the loop sits on the ladder from slow to fast.
 XCqf qn q sky130_fd_pr__cap_mim_m3_1 w={cqf} l={cqf} $ 0.21 pF
@@ -144,8 +151,8 @@ XMd4 do dm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 as=0.58 ad=0.58 ps=4.58 p
 XMd6 d do vdd vdd sky130_fd_pr__pfet_01v8_lvt {d6} $ output, at the mirror load's current density
 XMd7 d ibias vss vss sky130_fd_pr__nfet_01v8 {d7} $ output sink, {units} x I_PTAT, so that d falls as far as it rises at 600 mV on drive
 XMdoff do run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ run low holds the output device off
-* Cdc is five times q's Miller capacitor on purpose. d then lags q by about 5 degrees more, in proportion
-* to frequency as the inverting stage's own lag grows, which keeps q - d within a degree from code 0 to 15.
+* Cdc is five times q's Miller capacitor on purpose. d's stage then lags more than q's, in proportion to
+* frequency as the inverting stage's own lag grows, which keeps q - d within a degree from code 0 to 15.
 XCdc do d sky130_fd_pr__cap_mim_m3_1 w={cdc} l={cdc} $ Miller, 0.49 pF
 """
 
