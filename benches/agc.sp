@@ -83,7 +83,7 @@ foreach c 0 15
   if $c eq 0
     tran 1u 2.4m 0 1u
   else
-    tran 1u 1.6m 0 1u
+    tran 1u 2.0m 0 1u
   end
   linearize v(out) v(vctl)
   wrdata agc_code$c v(out) v(vctl)

@@ -134,18 +134,38 @@ def small_signal_checks(model, benches):
     return figures
 
 
-def regulated(source):
-    """The model with drive held at the amplitude loop's target.
+def quad_gain(figures):
+    """hound_quad's gain from drive to d and q at code 8, the mean of the two."""
+    try:
+        gains = [figures["d_gain_code8"], figures["q_gain_code8"]]
+    except KeyError as error:
+        raise ModelError(f"the quad_fe bench printed no {error.args[0]}") from error
+    gain = sum(gains) / 2
+    if not (math.isfinite(gain) and gain > 0):
+        raise ModelError(f"hound_quad's gain at code 8 is {gain}")
+    return gain
 
-    The macro has no amplitude loop yet, so this mode makes no transistor run and prints no freq_error_pct.
-    Wake-up is left out too: with the amplitude clamped it is the amplitude loop's own settling, which its
+
+def regulated(source):
+    """The model with drive held at the amplitude loop's target, against the transistors at code 8.
+
+    A BENCH.FIGURE source is the detector's balance at d and q, so it is divided by hound_quad's gain from
+    drive. Wake-up is left out: with the amplitude held it is the amplitude loop's own settling, which the agc
     bench measures, not the ladder's.
     """
     try:
         env = environment()
         folder, header, netlist = env["SIGNOFF_DIR"], env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
-        benches = {name: run_bench(name, folder, header, netlist) for name in BLOCKS}
-        target = drive_amplitude(source, lambda bench: run_bench(bench, folder, header, netlist))
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            transistor = pool.submit(hound_tran.simulate, "model_code8", MIDSCALE, env["SIGNOFF_TEMP"],
+                                     env["SIGNOFF_VDD"], TRANSISTOR_STOP)
+            try:
+                benches = {name: run_bench(name, folder, header, netlist) for name in BLOCKS}
+                target = drive_amplitude(source, lambda bench: run_bench(bench, folder, header, netlist))
+                if "." in str(source):
+                    target /= quad_gain(run_bench("quad_fe", folder, header, netlist))
+            finally:
+                time, out = transistor.result()
         model = Model(benches)
         operating = model.refine(
             lambda parameters: run_bench("ladder_ls", folder, header, netlist, "_operating", parameters))
@@ -159,7 +179,12 @@ def regulated(source):
         compression = loop.compression(omega, amplitude)
         third = loop.distortion(omega, amplitude)
         estimate = noise_estimate(loop, frequency, amplitude, folder, header, netlist)
-    except (RunError, ModelError) as error:
+
+        start = time[-1] - TRANSISTOR_WINDOW
+        f_transistor = measure.frequency(time, out, start)
+        swing_transistor = measure.swing(time, out, start)
+        thd_transistor, _ = measure.distortion(time, out, start)
+    except (RunError, ModelError, measure.MeasureError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
@@ -178,6 +203,12 @@ def regulated(source):
     ]
     figures += [(f"compression_pair{index}", value) for index, value in enumerate(compression, start=1)]
     figures += [("thd_dbc", 20 * math.log10(third)), ("h3_dbc", 20 * math.log10(third))]
+    figures += [
+        ("f_transistor_hz", f_transistor),
+        ("swing_transistor_mvpp", 1e3 * swing_transistor),
+        ("thd_transistor_dbc", thd_transistor),
+        ("freq_error_pct", error_pct(frequency, f_transistor)),
+    ]
     figures += list(estimate.items())
     return measure.print_figures(figures, "model")
 
