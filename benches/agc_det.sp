@@ -19,9 +19,9 @@ Rrel rels release 1k
 
 * d and q about mid-supply through 1 kohm, 10 kHz
 * none during the hold, as in the macro, the nominal amplitude from 0.1 to 0.9 ms, then a ramp from 0.6 to
-* 2.4 times it until 2.1 ms
+* 3 times it until 2.1 ms
 .param anom=0.15 perr=0
-Bamp amp 0 V={anom}*((time < 0.9m) ? (1 - exp(-max(time - 100u, 0)/20u)) : 0.6 + 1.8*min(time - 0.9m, 1.2m)/1.2m)
+Bamp amp 0 V={anom}*((time < 0.9m) ? (1 - exp(-max(time - 100u, 0)/20u)) : 0.6 + 2.4*min(time - 0.9m, 1.2m)/1.2m)
 Bd dsrc 0 V={vdd/2} + v(amp)*sin(2*pi*10k*time)
 Bq qsrc 0 V={vdd/2} + v(amp)*sin(2*pi*10k*time - (90 + perr)*pi/180)
 Rd dsrc d 1k

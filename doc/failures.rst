@@ -279,11 +279,10 @@ osc's controller run counted wrong in mismatch samples
 Amplitude loop
 --------------
 
-hound_agc (``ip/hound_agc.spice``) is built and judged on its own loop bench, ``agc``, but it is not connected in
-``ip/hound.spice`` yet, because its loop settles too slowly for the wake-up row. The first attempts ran on scratch
-decks: the loop of ``loopgain`` closed, on the stand-in bias, with the circuit of commit 3011120, from a release
-step at 50 us. Figures of the cell as committed are from ``signoff sim`` of ``agc`` and ``agc_det`` at commit
-ff7083b.
+These notes cover the first amplitude loop, a peak detector on drive, which regulated but settled too slowly to
+be connected. Its attempts ran on scratch decks: the loop of ``loopgain`` closed, on the stand-in bias, with the
+circuit of commit 3011120, from a release step at 50 us. Figures of that cell are from ``signoff sim`` of
+``agc`` and ``agc_det`` at commit ff7083b. The loop that replaced it is in the next section.
 
 The plan's vr is 0.2 V higher
   Seen: vr sits at 0.89 V at tt, within 10 mV of vref, not 0.2 V under it. An lvt NMOS shunt of 1/8 um from the
@@ -339,6 +338,76 @@ The loop settles in 3 to 3.6 ms
   them, and no variant brought the 10 % time under 2.1 ms at every corner and code.
   Next: a detector without ripple, for example the quadrature output's out and outq squared and summed, which
   lets the loop run several times faster.
+
+Amplitude loop on d and q
+-------------------------
+
+These were met while building the present hound_agc, a square-law detector on hound_quad's d and q with
+proportional and integral control, an attack path and a preset servo (design review R25 to R31). The loop was
+first closed on scratch decks, the ``agc`` circuit with d and q made by behavioural sources from n1 and n2, then
+on hound_quad itself. Figures are from ``signoff sim`` on the schematics with ``--samples 0``.
+
+The detector lost its sign at large amplitude
+  Seen: at release, with d and q near 600 mV peak, the integrator ran towards full gain while drive was 5 times
+  the target.
+  Cause: the common sources of the squarer pairs follow d/2 and q/2, so the PMOS pairs that sum them saw 0.3 V
+  of common mode and their tail ran out of headroom, and the error current fell.
+  Fix: lvt PMOS for the summing pairs. ``agc_det``'s ramp then reads the error monotonic to 3 times the target.
+
+A pseudo-resistor on the coupled gates took milliseconds to settle
+  Seen: with follower-tied pairs of I_PTAT/96 biasing the six coupled gate nodes, the loop's swing drifted by 8 %
+  over 2 ms while vctl stood still, and the detector's output rippled at f by 7 to 13 % of its mean.
+  Cause: the pairs' linear range is 2nU_T, while the nodes swing by 150 mV, so the pairs spend the cycle
+  saturated; the restoring current is then (2/pi) I times the offset over the swing, a time constant near
+  1.6 ms, and the pairs' mirror error rectifies to a 1 to 3 mV offset.
+  Fix: switched-capacitor resistors (20 fF at 200 kHz, about 250 Mohm) from each node to vref, and the reference
+  gates coupled like the others, so every node carries the same offset. The ripple at f fell to under 1 %.
+
+Resetting the coupled nodes at the end of the blanking misread the amplitude
+  Seen: after the reset was released, the detector read zero amplitude and the attack disarmed at once.
+  Cause: released at an arbitrary phase, each node starts from vref plus its input's instantaneous value, so the
+  first readings are d(t) - d(t0) squared.
+  Fix: the nodes are held at vref only during the hold, when drive is held and d and q are quiet. The release
+  spike passes the coupling without shifting it, because the switched-capacitor resistor moves 20 fF of charge a
+  clock.
+
+Stacked nfet 0.42/20 has no operating point at ss and 0 C
+  Seen: ``agc_det`` and a two-device test deck failed their operating point at slow ("singular matrix" at the
+  stack's middle node), while 0.84/20, 1/20 and 0.42/16 stacks and the single device solved.
+  Fix: the squarer devices are two 0.42/16 in series.
+
+The preset servo could not reach its output
+  Seen: an NMOS-input servo stopped at vpre = 0.58 V while the preset needed 0.25 to 0.6 V, and with its input
+  offset of 1.5 mV against 5 mV of signal it set the copy of the shunt 30 % off at fast.
+  Fix: an lvt PMOS-input servo with an NMOS mirror, L = 8, legs of 2 I_PTAT. The copy then sat within 20 mV of
+  vctl for a 20 % cut at every corner, once its reference was two Rin instead of one, because the shunt also adds
+  lag to the stage and the loop's gain falls faster than the stage's.
+
+Minimum-length switches leaked at fast
+  Seen: at fast and 70 C vctl sat 13 mV over its follower's level and the servo kept a 1.5 mV offset.
+  Fix: every switch on an analog node of hound_agc has L = 0.5.
+
+The integral zero sat at the crossover
+  Seen: from release the swing rang with a period near 1 ms at tt and settled in 2 ms; an open-loop step showed
+  0.2 V of vctl a unit of relative amplitude error and 930 V/s a unit of integral.
+  Cause: the subthreshold follower's output resistance nU_T/I gave too little proportional gain for its bias,
+  which must stay above the most negative error current, so the integrator did the work.
+  Fix: the follower is a 0.42/80 lvt PMOS near strong inversion at 1.2 I_PTAT, the proportional copy is four
+  times the scale, and the integrator is 15 pF.
+
+The comparators were too soft
+  Seen: ``agc_det``'s comparator node for the target moved over 0.1 to 1.7 V while the amplitude went from 0.85
+  to 1.4 times the balance, so the attack disarmed about 30 % above the target.
+  Fix: each comparator's copies are cascoded on vref, and the disarm waits for the under-target flag to stand
+  for about a quarter cycle.
+
+An attack near 1.3 times the target dug a hole
+  Seen: with the attack at 1.57 times the balance (14 units) and sharp comparators, the release excursion at fast
+  and code 15 fell to 56 % of final and settled in 1.27 ms.
+  Cause: the attack takes the gain to the bottom of the range, where an excursion decays by e in about 0.1 ms,
+  and the amplitude falls on for several cycles after the attack lets go.
+  Fix: the attack fires at about 2.2 times the balance (21 units), so it takes only the release excursion and
+  leaves the rest to the proportional path.
 
 Gain control and power
 ----------------------

@@ -114,19 +114,13 @@ XMrp rp rp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.
 XMir eint rp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMil eint left vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XTi eint vbn vss hound_agc_target7
-* the proportional copy at four times the scale
+* the proportional copy at twice the scale
 XMpr1 eprop rp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMpr2 eprop rp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMpr3 eprop rp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMpr4 eprop rp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMpl1 eprop left vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMpl2 eprop left vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMpl3 eprop left vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMpl4 eprop left vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XTp1 eprop vbn vss hound_agc_target7
 XTp2 eprop vbn vss hound_agc_target7
-XTp3 eprop vbn vss hound_agc_target7
-XTp4 eprop vbn vss hound_agc_target7
 * comparators' copies, cascoded on vref, so that each node swings through the inverter's threshold within a
 * few % of its own balance
 XMur eover_p rp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
@@ -171,10 +165,10 @@ XCi2 vint vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCi3 vint vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * follower from vint to vctl, proportional current on its source
-* A long PMOS (0.42/80) in its own n-well at 1.2 I_PTAT: its source resistance near strong inversion turns
+* A long PMOS (0.42/80) in its own n-well at 0.6 I_PTAT: its source resistance near strong inversion turns
 * the error current into a proportional term, and with 0.5 pF it filters the detector's 2f ripple. Its bias is
-* larger than the error current's most negative value (four targets), so the follower never cuts off.
-XMfs vctl pb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=5 as=0.87 ad=0.87 ps=6.58 pd=6.58
+* larger than the error current's most negative value (two targets), so the follower never cuts off.
+XMfs vctl pb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=5 as=0.44 ad=0.44 ps=3.58 pd=3.58
 XMf1 fmid1 vint vctl vctl sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 as=0.12 ad=0.12 ps=1.4 pd=1.4
 XMf2 fmid2 vint fmid1 vctl sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 as=0.12 ad=0.12 ps=1.4 pd=1.4
 XMf3 fmid3 vint fmid2 vctl sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 as=0.12 ad=0.12 ps=1.4 pd=1.4
@@ -201,7 +195,7 @@ XMla sa releaseb la vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.5
 XMlas la ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMlb sb releaseb lb vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMlbs lb ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMrfs vrep pb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=5 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XMrfs vrep pb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=5 as=0.44 ad=0.44 ps=3.58 pd=3.58
 XMrf1 rfmid1 vpre vrep vrep sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 as=0.12 ad=0.12 ps=1.4 pd=1.4
 XMrf2 rfmid2 vpre rfmid1 vrep sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 as=0.12 ad=0.12 ps=1.4 pd=1.4
 XMrf3 rfmid3 vpre rfmid2 vrep sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 as=0.12 ad=0.12 ps=1.4 pd=1.4

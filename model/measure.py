@@ -114,9 +114,12 @@ def swing(time, value, start=None, count=10):
 
 
 def wakeup(time, value, enable_time, tolerance=0.1, count=10):
-    """Time from enable until every later cycle's swing lies within tolerance of the final swing."""
-    edges = cycles(time, value, enable_time)
-    swings = peak_to_peak(time, value, edges)
+    """Time from enable until every later cycle's swing lies within tolerance of the final swing.
+
+    The cycles are cut at the settled midline, as in envelope(): with the amplitude loop the swing is a few
+    hundred mV, and the release excursion would put a midline taken over the whole run under every later cycle.
+    """
+    edges, swings = envelope(time, value, enable_time)
     if len(swings) < count + 1:
         raise MeasureError(f"only {len(swings)} cycles after enable, need {count + 1} or more")
 

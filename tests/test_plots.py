@@ -160,8 +160,9 @@ def test_release_and_ready_come_from_the_deck_lines(tmp_path):
 
 
 def test_the_marked_times_of_a_run(tmp_path):
+    # out rests on the settled midline until 0.5 ms, so the first whole cycle starts at the next rising crossing
     _, _, _, marks = plot_wakeup.events(osc_run(tmp_path / "osc"))
-    assert marks == pytest.approx((0.1e-3, 0.3e-3, 0.5e-3, 1.5e-3), abs=2e-6)
+    assert marks == pytest.approx((0.1e-3, 0.3e-3, 0.6e-3, 1.5e-3), abs=2e-6)
 
 
 def test_times_out_of_order_fail(tmp_path, capsys):
