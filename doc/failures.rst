@@ -360,8 +360,12 @@ A pseudo-resistor on the coupled gates took milliseconds to settle
   Cause: the pairs' linear range is 2nU_T, while the nodes swing by 150 mV, so the pairs spend the cycle
   saturated; the restoring current is then (2/pi) I times the offset over the swing, a time constant near
   1.6 ms, and the pairs' mirror error rectifies to a 1 to 3 mV offset.
-  Fix: switched-capacitor resistors (20 fF at 200 kHz, about 250 Mohm) from each node to vref, and the reference
-  gates coupled like the others, so every node carries the same offset. The ripple at f fell to under 1 %.
+  Fix: switched-capacitor resistors from each node to vref, and the reference gates coupled like the others, so
+  every node carries the same offset. With 20 fF at 200 kHz the detector's ripple at f fell to under 1 % on a
+  clean sine, but in the loop at slow and code 0 the switches' charge, which depends on the node's voltage,
+  rectified to an offset of about 10 mV on the swinging nodes only: vctl rippled by 80 mVpp at f and H2 at out
+  reached -35 dBc. 100 fF (about 50 Mohm, a corner near 2.7 kHz) holds that offset to a few mV; THD at out at
+  slow and code 0 went from -35 to -39.8 dBc (``agc`` at slow, code 0 alone).
 
 Resetting the coupled nodes at the end of the blanking misread the amplitude
   Seen: after the reset was released, the detector read zero amplitude and the attack disarmed at once.

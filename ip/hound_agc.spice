@@ -63,8 +63,10 @@ XMrs7 gqh2 releaseb vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.1
 XMrs8 gq0 releaseb vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.4 pd=1.4
 
 * switched-capacitor resistors to vref
-* 20 fF at 200 kHz is about 250 Mohm, a corner near 550 Hz on each node. A pseudo-resistor pair would
-* saturate on these swings and take milliseconds to remove an offset; this one stays linear.
+* 100 fF at 200 kHz is about 50 Mohm, a corner near 2.7 kHz on each node. A pseudo-resistor pair would
+* saturate on these swings and take milliseconds to remove an offset; this one stays linear. Its switches'
+* charge rectifies with the swing, so the capacitor is 100 fF rather than 20 fF, which holds that offset to a
+* few mV. The corner's lead, 15 degrees at 10 kHz, is the same on d and q.
 XRgd gd vref phi1 phi1b phi2 phi2b vdd vss hound_agc_scr
 XRgdh1 gdh1 vref phi1 phi1b phi2 phi2b vdd vss hound_agc_scr
 XRgdh2 gdh2 vref phi1 phi1b phi2 phi2b vdd vss hound_agc_scr
@@ -223,7 +225,7 @@ Cweprop eprop vss 5f
 .subckt hound_agc_scr node ref phi1 phi1b phi2 phi2b vdd vss
 XSa node x phi1 phi1b vdd vss hound_agc_switch
 XSb x ref phi2 phi2b vdd vss hound_agc_switch
-XC x vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XC x vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 .ends hound_agc_scr
 
 * squarer device, 0.42/40 as two in series
