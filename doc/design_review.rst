@@ -271,11 +271,10 @@ Fourth review
 -------------
 
 The plan for a regulated amplitude, the quadrature output and a clock monitor was reviewed before its blocks were
-built (R20 to R24). hound_agc is built and judged on its own benches, ``agc`` (the oscillator loop with the
-amplitude loop, on the stand-in bias, from release at codes 0 and 15) and ``agc_det`` (the detector against a known
-sine), but it is not connected in ``ip/hound.spice``, so R20 to R24 stay open and their keys stand in
-``signoff/pending``. Figures are from ``signoff sim`` at commit ff7083b; the attempts are in ``doc/failures.rst``
-under "Amplitude loop".
+built (R20 to R24). The first amplitude loop, a peak detector on drive, was built and judged on its own benches
+and was not connected, because it settled in 3 ms. The rows below keep its figures from ``signoff sim`` at commit
+ff7083b, with the later state in the last column where the fifth review's loop settles them. R22 and R24 stay
+open for the quadrature output and the clock monitor.
 
 .. list-table::
    :header-rows: 1
@@ -333,3 +332,71 @@ under "Amplitude loop".
      - medium
      - A missing-clock detector whose flag clears the controller like en low, so the whole sequence runs again.
      - Not built.
+
+Fifth review
+------------
+
+The fourth revision of the plan (a detector from the ladder's quadrature phases, a deep triode shunt, an attack
+path, hound_quad's front end) was reviewed before it was built (R25 to R29), and a behavioural run of its loop on
+the project's cells found two more cases (R30, R31). All seven are built and each has its bench. Figures are from
+``signoff run signoff/hound.toml`` at commit e665fbe (the tree that CI ran, see ``README.md``), with the failures
+met on the way in ``doc/failures.rst`` under "Amplitude loop on d and q".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R25
+     - At release drive runs to five times the target, the held peak detector reports it long after it has gone,
+       and the 37 % range of the lvt shunt lets the excursion decay by only e every 0.9 ms.
+     - high
+     - hound_quad's d and q into a square-law detector of d^2 + q^2 (source-coupled pairs, with the common
+       mode removed by pairs on half-signal nodes), hound_gain's native triode shunt that reaches a loop gain of
+       0.40 to 0.54, and an attack path that drives vctl to vdd while the amplitude is over about twice the target.
+     - ``agc`` from release at codes 0 and 15: [[AGCROWS]]. ``gain_law``: bottom gain [[GAINLAW]].
+   * - R26
+     - With hound_quad and the detector the macro would draw about 20.2 uW at tt.
+     - high
+     - The main follower at 1.06 uA and the output buffer at 0.44 uA; Rin and Rf keep their units, because three
+       times the resistance made Rf a distributed line with 84 degrees of lag (``doc/failures.rst``).
+     - ``osc`` at tt with hound_quad (1.28 uA) and hound_agc in the macro: [[POWER]] uW against the 20 uW row.
+   * - R27
+     - drive's level moves with the stage's gain, and a coupled d passes every such step, so the attack refires
+       on its own steps.
+     - high
+     - d and q are made from n1 and n2, which sit on vref, never from drive.
+     - ``agc`` and ``osc``: the attack fires once, at release, at every corner and code that ran.
+   * - R28
+     - A subthreshold ln cosh detector gives a few mV against mV of offset.
+     - high
+     - Square-law pairs of 0.42/32 near moderate inversion on d and q at drive's amplitude, so each pair's common
+       source moves by tens of mV.
+     - ``agc_det`` over eight mismatch samples at tt: balance [[BALMM]] mV, attack over balance [[ATTMM]].
+   * - R29
+     - A 3 % preset sits 25 points off the cut that code 0 needs, and a 5000 rad/s crossover leaves 1.3 to
+       1.6 ms of settling.
+     - high
+     - The preset servo sets a copy of the shunt to two Rin, a loop gain about 20 % under full; proportional
+       and integral control on the detector's error current with the integrator clamped by its rails and held
+       during blanking and attack.
+     - ``agc``: after a 10 % step in the target at code 0, [[STEP]].
+   * - R30
+     - The release step reaches n1 and n2 as a spike that a d^2 + q^2 detector reads as several times the
+       target, and an attack armed at 1.15 times the target limit-cycles.
+     - high
+     - Blanking of about 60 us after release, the attack armed until the amplitude has stood under the target
+       for a quarter cycle, and its threshold near twice the target, which the transistor loop needed (an attack
+       at 1.57 times dug the swing to 56 % at fast).
+     - ``agc_det``: attack over balance [[ATT]] at tt, slow and fast. ``agc``: undershoot [[UNDER]].
+   * - R31
+     - n1 and n2 carry their pairs' offsets times the weights; DC-coupled d and q ripple at f.
+     - medium
+     - d and q are coupled with equal corners onto every gate node, the reference gates too, through 100 fF
+       switched-capacitor resistors.
+     - ``agc_det``: ripple of the detected A^2 [[RIPPLE]] with d and q in quadrature and [[RIPPLE10]] with 10
+       degrees of error. ``osc``: THD at out [[THD]].

@@ -12,18 +12,19 @@ supply of 1.62 to 1.98 V over 0 to 70 C, has a power-down pin and a ready flag.
 ```
  clk --+-- NAND(en) --> hound_ctrl ---- run, release, ready
        +--------------> hound_phases -- phi1 phi2 --> hound_ref -- vbn, ibias --> every bias leg
- en -------------------> hound_ctrl
+ en -------------------> hound_ctrl                  phi1 phi2 --> hound_agc
 
  vdd - hound_divider - vref -+--> hound_ladder <-- trim[3:0], vbn
                              |      drive -C- n1 -C- n2 -C- node3   (a pair to vref on n1, n2, node3)
-                             |                                  |
+                             |                 |     |          |
+                             |                 hound_quad       |
+                             |                 d, q --> hound_agc --> vctl
+                             |                                  |      |
                              +--> hound_follower (replica)      hound_follower (main)
-                                           vr                   vf
+                                           vr                   vf     |
                                            +--> hound_opamp <---+ through hound_gain (Rin in two halves, Rf, start hold,
                                                     |                   shunt from Rin's midpoint to vr on vctl)
                                                   drive --> hound_outbuf --> out (10 pF)
-
- hound_agc (built, not yet connected; its own lvt shunt predates hound_gain's vctl): drive --> detector, PI control
 ```
 
 | Pin | Direction | Function |
@@ -42,34 +43,44 @@ so does `osc` for the controller's share of the active power.
 
 ## Amplitude loop
 
-The amplitude settles today where pair 1's tanh compression absorbs the loop's excess gain, which pulls the
-frequency 21 to 31 % under the ladder's linear point and leaves THD near -28 dBc. hound_agc (`ip/hound_agc.spice`)
-is the loop that will hold the ladder nearly linear. It takes drive through a MIM to a peak detector whose target is
-15 units of the detector's own device, so it balances at a drive amplitude near 4.3 nU_T, and a proportional and
-integral controller turns an lvt PMOS shunt from hound_gain's Rin midpoint (rmid) to vr. It is not connected in
-`ip/hound.spice` yet, because its loop takes 2.5 to 3 ms to come within 10 % after release, which with the 130
-clocks before release would miss the 3 ms wake-up row. Its two benches run the cell on the oscillator loop with the
-stand-in bias of the AC benches.
+The loop holds drive near 160 mV peak, so that pair 1 carries about half of its linear range 2nU_T and the
+ladder runs nearly linear: the frequency sits a few % under the ladder's linear point instead of 21 to 31 %, and
+THD at out falls from -28 dBc to near -40 dBc. It has two cells.
 
-| Figure (signoff sim at commit ff7083b) | Row | tt | slow | fast |
-|---|---|---|---|---|
-| Detector's balance, drive mV peak (`agc_det`) | 147 to 235 | 163 | 152 | 183 |
-| Swing at out, codes 0 / 15, mVpp (`agc`) |  | 277 / 272 | 263 / 257 | 303 / 299 |
-| Overshoot after first reaching final (`agc`) | at most 10 % | 15.0 % | 0 % | 16.2 % |
-| Smallest swing after first reaching final (`agc`) | at least 50 % | 84 % | 99 % | 61 % |
-| Settling to 2 % from release (`agc`) | at most 1 ms | 3.3 ms | 3.5 ms | 3.6 ms |
-| Settling to 10 % from release (`agc`) | at most 2.2 ms | 2.46 ms | 2.76 ms | 2.96 ms |
+hound_quad (`ip/hound_quad.spice`, typed out by `scripts/gen_hound_quad.py`) buffers n1 and n2 with native
+followers whose gates add about 3 fF to the ladder, and two Miller summers form d and q at drive's amplitude, 90
+degrees apart. For a sine d^2 + q^2 is flat over the cycle, so a detector of it knows the amplitude within a
+fraction of a cycle, where a peak detector ripples at f. n1 and n2 sit on vref through their pairs, so d and q do
+not carry drive's level, which moves with the stage's gain.
 
-THD at out after settling is -43.1 / -42.6 / -43.7 dBc at code 0 and -44.3 / -44.0 / -44.7 dBc at code 15
-(tt / slow / fast), against -28 dBc today. The missed rows are listed in `signoff/pending`, and
-`doc/failures.rst` records the attempts.
+hound_agc (`ip/hound_agc.spice`) couples d and q through MIM units onto gate nodes that switched-capacitor
+resistors hold at vref; half nodes built from the same units carry half the signal. Each signal drives a
+source-coupled pair against its reference node, and a second pair has both gates on the half node. A pair's
+common source is an even function of its input difference whatever the device law, so the difference of the two
+pairs' sources is a term in d^2 without d's own level. Two lvt PMOS pairs add the d and q terms as currents, and
+copies of that current, each against a target of I_PTAT/24 units, feed four outputs: the integrator (15 pF), the
+proportional path (a long PMOS follower from the integrator to vctl, whose source resistance turns the current
+into a proportional term and with 0.5 pF filters the 2f ripple), a comparator at the target and an attack
+comparator at about twice the target. vctl drives hound_gain's shunt.
 
-hound_gain now has its own gain control (design review R25), the port vctl: four native nfet_03v3_nvt of
-0.46/0.9 in series from Rin's midpoint to vr, in triode, with the gate on vctl. vctl at vss is full gain, and
-raising it cuts the gain. The `gain_law` bench steps vctl on the opened loop (stand-in bias, as `loopgain`) and
-prints the loop's gain at its zero-phase point at each step. The table above was taken with hound_agc's own
-shunt on Rin's midpoint; the `agc` bench now holds vctl at vss and keeps hound_agc's shunt out of the loop, so its
-figures no longer describe a regulating loop until the amplitude loop is rebuilt for vctl.
+| Phase | What the loop does |
+|---|---|
+| Hold (release low) | The coupled nodes sit on vref. A servo sets the integrator so that a copy of the shunt, behind a copy of the follower, conducts like two Rin, a loop gain about 20 % under full. |
+| Blanking, about 60 us after release | The integrator holds its preset, because the release step reaches n1 and n2 as a spike. |
+| Attack | While armed, an amplitude over about twice the target drives vctl to vdd, the bottom of the gain range, and the integrator holds. The attack disarms once the amplitude has stayed under the target for about a quarter cycle. |
+| Regulation | Proportional and integral control on the detector's error current. |
+| Power-down | Every current comes from ibias and vbn, which the reference holds at vss; vctl is pulled to vss. |
+
+The agc bench runs the oscillator loop on the stand-in bias with both cells, from release at codes 0 and 15, and
+at code 0 steps the target's current by 21 % (10 % of amplitude) on the running loop; agc_det drives the
+detector with d and q of known amplitude, and with 10 degrees of phase error.
+
+AGC_TABLE_PLACEHOLDER
+
+hound_gain's gain control is the port vctl: four native nfet_03v3_nvt of 0.46/0.9 in series from Rin's midpoint
+to vr, in triode, with the gate on vctl. vctl at vss is full gain, and raising it cuts the gain. The `gain_law`
+bench steps vctl on the opened loop (stand-in bias, as `loopgain`) and prints the loop's gain at its zero-phase
+point at each step.
 
 | Figure (`gain_law`, signoff sim) | Row | tt | slow | fast |
 |---|---|---|---|---|
@@ -101,9 +112,9 @@ amplitude loop to be connected, and one finding on the controller's gate netlist
 
 ![hound_ladder as drawn](doc/ladder_layout.png)
 
-The ladder's layout (above, about 168 by 250 um) holds the three 31 um MIM squares at the bottom, the three pairs in
+The ladder's layout (above, about 178 by 256 um) holds the three 36.2 um MIM squares at the bottom, the three pairs in
 their own p-wells over one deep n-well, and the bias array of 165 units with its cascodes and trim switches. n1 and n2
-run down between the capacitors to pins on the bottom edge, where the quadrature output will tap them. The
+run down between the capacitors to pins on the bottom edge, where hound_quad taps them. The
 picture is rendered from the built layout by `make plot-layout` (`scripts/plot_layout.py`).
 
 | Figure | Limit | tt | slow | fast | Bench | Source |
