@@ -37,13 +37,11 @@ XD23 dio vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=
 XD24 dio vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * ladder: drive -C- n1 -C- n2 -C- node3, a pair to vref on each node
-* 36.2 um squares, about 2.65 pF each: the side centres code 8 between slow and fast process at
-* 27 C and 1.8 V with the amplitude loop holding drive near 163 mV, where the pairs pull the frequency
-* about 3 % under the loop's linear point. Without the loop the pull is 21 to 31 % and code 8 runs low.
-* Bottom plates (c1) face the driving side, so node3 carries none.
-XC1 n1 drive sky130_fd_pr__cap_mim_m3_1 w=36.2 l=36.2
-XC2 n2 n1 sky130_fd_pr__cap_mim_m3_1 w=36.2 l=36.2
-XC3 node3 n2 sky130_fd_pr__cap_mim_m3_1 w=36.2 l=36.2
+* 31 um squares, about 1.95 pF each: the side centres code 8 between slow and fast process at 27 C and
+* 1.8 V. Bottom plates (c1) face the driving side, so node3 carries none.
+XC1 n1 drive sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+XC2 n2 n1 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+XC3 node3 n2 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 
 * pair on n1, two fingers a side, 8.33/4 at 0.833 x I_PTAT
 XP1a1 da1 vref tail1 tail1 sky130_fd_pr__nfet_01v8 w=4.165 l=4 as=1.2078 ad=1.2078 ps=8.91 pd=8.91

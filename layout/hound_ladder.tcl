@@ -181,12 +181,12 @@ proc next_row {top} {
     return [expr {$top + 0.16 + 0.6 + 0.81}]
 }
 
-# MIM capacitors: three identical 36.2 um squares, 11 um apart. The top plate is contacted along its
+# MIM capacitors: three identical 31 um squares at one pitch. The top plate is contacted along its
 # right edge only: Magic takes m4 over m3 as wiring even where the top plate lies between them, so
 # a full m4 plate would add about 90 fF across each cap that is not there.
 
-set mim_side 36.2
-set pitch [expr {$mim_side + 11.0}]
+set mim_side 31.0
+set pitch 42.0
 set mim_bottom 0.0
 set mim_top [expr {$mim_bottom + $mim_side}]
 set plate_margin 0.3

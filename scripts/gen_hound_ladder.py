@@ -28,8 +28,6 @@ UNIT_L = 8
 DIODE_UNITS = 24
 FIXED_UNITS = 32
 CODE8_UNITS = FIXED_UNITS + 8
-# ladder capacitor side, um
-MIM_SIDE = 36.2
 # cascodes at the same current per width in the diode and the tails (24 : 40 units, 30 : 50 um)
 DIODE_CASCODE_W = 30
 TAIL_CASCODE_W = 50
@@ -134,13 +132,11 @@ LADDER_TAIL = """.ends hound_ladder
 def write_ladder():
     lines = chain_lines()
     lines += ["", "* ladder: drive -C- n1 -C- n2 -C- node3, a pair to vref on each node",
-              f"* {MIM_SIDE:g} um squares, about 2.65 pF each: the side centres code 8 between slow and fast process at",
-              "* 27 C and 1.8 V with the amplitude loop holding drive near 163 mV, where the pairs pull the frequency",
-              "* about 3 % under the loop's linear point. Without the loop the pull is 21 to 31 % and code 8 runs low.",
-              "* Bottom plates (c1) face the driving side, so node3 carries none.",
-              f"XC1 n1 drive sky130_fd_pr__cap_mim_m3_1 w={MIM_SIDE:g} l={MIM_SIDE:g}",
-              f"XC2 n2 n1 sky130_fd_pr__cap_mim_m3_1 w={MIM_SIDE:g} l={MIM_SIDE:g}",
-              f"XC3 node3 n2 sky130_fd_pr__cap_mim_m3_1 w={MIM_SIDE:g} l={MIM_SIDE:g}"]
+              "* 31 um squares, about 1.95 pF each: the side centres code 8 between slow and fast process at 27 C and",
+              "* 1.8 V. Bottom plates (c1) face the driving side, so node3 carries none.",
+              "XC1 n1 drive sky130_fd_pr__cap_mim_m3_1 w=31 l=31",
+              "XC2 n2 n1 sky130_fd_pr__cap_mim_m3_1 w=31 l=31",
+              "XC3 node3 n2 sky130_fd_pr__cap_mim_m3_1 w=31 l=31"]
     for index, node in enumerate(("n1", "n2", "node3"), start=1):
         lines += ["", f"* pair on {node}, two fingers a side, 8.33/4 at 0.833 x I_PTAT"]
         lines += pair_lines(f"P{index}", node, node, f"tail{index}", f"da{index}")
