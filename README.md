@@ -12,19 +12,18 @@ supply of 1.62 to 1.98 V over 0 to 70 C, has a power-down pin and a ready flag.
 ```
  clk --+-- NAND(en) --> hound_ctrl ---- run, release, ready
        +--------------> hound_phases -- phi1 phi2 --> hound_ref -- vbn, ibias --> every bias leg
- en -------------------> hound_ctrl                  phi1 phi2 --> hound_agc
+ en -------------------> hound_ctrl
 
  vdd - hound_divider - vref -+--> hound_ladder <-- trim[3:0], vbn
                              |      drive -C- n1 -C- n2 -C- node3   (a pair to vref on n1, n2, node3)
-                             |                 |     |          |
-                             |                 hound_quad       |
-                             |                 d, q --> hound_agc --> vctl
-                             |                                  |      |
+                             |                                  |
                              +--> hound_follower (replica)      hound_follower (main)
-                                           vr                   vf     |
+                                           vr                   vf
                                            +--> hound_opamp <---+ through hound_gain (Rin in two halves, Rf, start hold,
                                                     |                   shunt from Rin's midpoint to vr on vctl)
                                                   drive --> hound_outbuf --> out (10 pF)
+
+ built, not yet connected: n1, n2 --> hound_quad --> d, q --> hound_agc --> vctl (phi1, phi2 for its input bias)
 ```
 
 | Pin | Direction | Function |
@@ -43,9 +42,12 @@ so does `osc` for the controller's share of the active power.
 
 ## Amplitude loop
 
-The loop holds drive near 160 mV peak, so that pair 1 carries about half of its linear range 2nU_T and the
-ladder runs nearly linear: the frequency sits a few % under the ladder's linear point instead of 21 to 31 %, and
-THD at out falls from -28 dBc to near -40 dBc. It has two cells.
+The amplitude settles today where pair 1's tanh compression absorbs the loop's excess gain, which pulls the
+frequency 21 to 31 % under the ladder's linear point and leaves THD near -28 dBc. The loop that will hold the
+ladder nearly linear is built in two cells and judged on its own benches. It is not connected in `ip/hound.spice`
+yet: with it connected (CI run of commit 69758b6, below) every locked row but one is met, and the model's
+frequency then lies 5.6 to 9.4 % above the transistors', against the 3 % of model_agreement, because the model
+does not yet follow what the shunt does to the stage's phase.
 
 hound_quad (`ip/hound_quad.spice`, typed out by `scripts/gen_hound_quad.py`) buffers n1 and n2 with native
 followers whose gates add about 3 fF to the ladder, and two Miller summers form d and q at drive's amplitude, 90
@@ -54,14 +56,14 @@ fraction of a cycle, where a peak detector ripples at f. n1 and n2 sit on vref t
 not carry drive's level, which moves with the stage's gain.
 
 hound_agc (`ip/hound_agc.spice`) couples d and q through MIM units onto gate nodes that switched-capacitor
-resistors hold at vref; half nodes built from the same units carry half the signal. Each signal drives a
-source-coupled pair against its reference node, and a second pair has both gates on the half node. A pair's
-common source is an even function of its input difference whatever the device law, so the difference of the two
-pairs' sources is a term in d^2 without d's own level. Two lvt PMOS pairs add the d and q terms as currents, and
-copies of that current, each against a target of I_PTAT/24 units, feed four outputs: the integrator (15 pF), the
-proportional path (a long PMOS follower from the integrator to vctl, whose source resistance turns the current
-into a proportional term and with 0.5 pF filters the 2f ripple), a comparator at the target and an attack
-comparator at about twice the target. vctl drives hound_gain's shunt.
+resistors (100 fF at the 200 kHz clock) hold at vref; half nodes built from the same units carry half the signal.
+Each signal drives a source-coupled pair against its reference node, and a second pair has both gates on the half
+node. A pair's common source is an even function of its input difference whatever the device law, so the
+difference of the two pairs' sources is a term in d^2 without d's own level. Two lvt PMOS pairs add the d and q
+terms as currents, and copies of that current, each against a target of I_PTAT/24 units, feed four outputs: the
+integrator (15 pF), the proportional path (a long PMOS follower from the integrator to vctl, whose source
+resistance turns the current into a proportional term and with 0.5 pF filters the 2f ripple), a comparator at the
+target and an attack comparator at about twice the target. vctl drives hound_gain's shunt.
 
 | Phase | What the loop does |
 |---|---|
@@ -71,9 +73,10 @@ comparator at about twice the target. vctl drives hound_gain's shunt.
 | Regulation | Proportional and integral control on the detector's error current. |
 | Power-down | Every current comes from ibias and vbn, which the reference holds at vss; vctl is pulled to vss. |
 
-The agc bench runs the oscillator loop on the stand-in bias with both cells, from release at codes 0 and 15, and
-at code 0 steps the target's current by 21 % (10 % of amplitude) on the running loop; agc_det drives the
-detector with d and q of known amplitude, and with 10 degrees of phase error.
+The `agc` bench runs the oscillator loop on the stand-in bias with both cells, from release at codes 0 and 15,
+and at code 0 steps the target's current by 21 % (10 % of amplitude) on the running loop; `agc_det` drives the
+detector with d and q of known amplitude, and with 10 degrees of phase error; `quad_fe` gives d and q on the
+opened loop at codes 0, 8 and 15.
 
 AGC_TABLE_PLACEHOLDER
 
@@ -112,9 +115,9 @@ amplitude loop to be connected, and one finding on the controller's gate netlist
 
 ![hound_ladder as drawn](doc/ladder_layout.png)
 
-The ladder's layout (above, about 178 by 256 um) holds the three 36.2 um MIM squares at the bottom, the three pairs in
+The ladder's layout (above, about 168 by 250 um) holds the three 31 um MIM squares at the bottom, the three pairs in
 their own p-wells over one deep n-well, and the bias array of 165 units with its cascodes and trim switches. n1 and n2
-run down between the capacitors to pins on the bottom edge, where hound_quad taps them. The
+run down between the capacitors to pins on the bottom edge, where the quadrature output will tap them. The
 picture is rendered from the built layout by `make plot-layout` (`scripts/plot_layout.py`).
 
 | Figure | Limit | tt | slow | fast | Bench | Source |

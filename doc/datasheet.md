@@ -4,9 +4,8 @@ HOUND is a SKY130 hard macro that makes a 10 kHz sine for the modulator bias-con
 transceiver. It is an RC phase-shift oscillator whose three resistors are subthreshold differential pairs, each
 tied as a follower so that it looks like a grounded resistor R = 2nU_T/I to a mid-rail reference. Their tail
 currents come from a beta multiplier whose resistor is a capacitor switched by the 200 kHz clock, so the frequency
-is a capacitor ratio times the clock, set to 10 kHz by a 4-bit trim in steps of 1/(32 + code). An amplitude loop
-holds the ladder nearly linear. It runs from one supply of 1.62 to 1.98 V over 0 to 70 C, draws DS_POWER uW, and
-has a power-down input and a ready output.
+is a capacitor ratio times the clock, set to 10 kHz by a 4-bit trim in steps of 1/(32 + code). It runs from one
+supply of 1.62 to 1.98 V over 0 to 70 C, draws 18.1 uW, and has a power-down input and a ready output.
 
 All figures below come from simulation in ngspice 45 with the sky130A models. The ladder core (hound_ladder) is
 drawn and its figures use the netlist extracted from its layout, with capacitance; the other blocks are simulated
@@ -18,31 +17,25 @@ from their schematics with estimated wire loads. Each figure names the run that 
 ```
  clk --+-- NAND(en) --> hound_ctrl ---- run, release, ready
        +--------------> hound_phases -- phi1 phi2 --> hound_ref -- vbn, ibias --> every bias leg
- en -------------------> hound_ctrl                  phi1 phi2 --> hound_agc
+ en -------------------> hound_ctrl
 
  vdd - hound_divider - vref -+--> hound_ladder <-- trim[3:0], vbn
                              |      drive -C- n1 -C- n2 -C- node3   (a pair to vref on n1, n2, node3)
-                             |                 |     |          |
-                             |                 hound_quad       |
-                             |                 d, q --> hound_agc --> vctl
-                             |                                  |      |
+                             |                                  |
                              +--> hound_follower (replica)      hound_follower (main)
-                                           vr                   vf     |
-                                           +--> hound_opamp <---+ through hound_gain (Rin, Rf, start hold,
-                                                    |                   gain-control shunt on vctl)
+                                           vr                   vf
+                                           +--> hound_opamp <---+ through hound_gain (Rin, Rf, start hold)
+                                                    |
                                                   drive --> hound_outbuf --> out (10 pF)
 ```
 
-The follower and the inverting stage give node3 a gain of about 46 back to drive, so the loop's small-signal gain
-at its zero-phase frequency is 1.13 to 1.44 over corners and codes at full gain. The amplitude loop takes up the
-excess: hound_quad forms two signals from n1 and n2, d and q, 90 degrees apart at drive's amplitude, hound_agc
-detects d^2 + q^2, which is flat over a cycle for a sine, and turns a triode shunt at the middle of the stage's
-input resistor. Drive settles near 160 mV peak, where the first pair carries about half its linear range, so the
-frequency sits a few % under the ladder's linear point and THD at out is near -40 dBc.
+The follower and the inverting stage (Rf/Rin = 56) give node3 a gain of about 46 back to drive. The loop's
+small-signal gain at its zero-phase frequency is then 1.14 to 1.42 over corners and codes, and the first pair's tanh
+compression absorbs the excess, so the output settles near 0.9 Vpp without any amplitude control loop.
 
 ![hound_ladder as drawn](ladder_layout.png)
 
-The ladder's layout (about 178 by 256 um) holds the three 36.2 um MIM squares at the bottom, the three pairs in their
+The ladder's layout (about 168 by 250 um) holds the three 31 um MIM squares at the bottom, the three pairs in their
 own p-wells over one deep n-well, and the common-centroid bias array of 165 units with its cascodes and trim
 switches (`make plot-layout`).
 
