@@ -338,9 +338,12 @@ Fifth review
 
 The fourth revision of the plan (a detector from the ladder's quadrature phases, a deep triode shunt, an attack
 path, hound_quad's front end) was reviewed before it was built (R25 to R29), and a behavioural run of its loop on
-the project's cells found two more cases (R30, R31). All seven are built and each has its bench. Figures are from
-``signoff run signoff/hound.toml`` at commit e665fbe (the tree that CI ran, see ``README.md``), with the failures
-met on the way in ``doc/failures.rst`` under "Amplitude loop on d and q".
+the project's cells found two more cases (R30, R31). All seven are built, each with its bench, and the failures met
+on the way are in ``doc/failures.rst`` under "Amplitude loop on d and q". Figures are from the CI run of commit
+69758b6, which connected the loop in ``ip/hound.spice``. That run met every locked row of the macro it reached but
+one: the regulated model's frequency lay 6.9, 9.4 and 5.6 % over the transistors' at tt, slow and fast, against
+the 3 % of model_agreement. So the loop is not connected on main, and the key hound_agc_macro stands in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -356,35 +359,41 @@ met on the way in ``doc/failures.rst`` under "Amplitude loop on d and q".
        and the 37 % range of the lvt shunt lets the excursion decay by only e every 0.9 ms.
      - high
      - hound_quad's d and q into a square-law detector of d^2 + q^2 (source-coupled pairs, with the common
-       mode removed by pairs on half-signal nodes), hound_gain's native triode shunt that reaches a loop gain of
-       0.40 to 0.54, and an attack path that drives vctl to vdd while the amplitude is over about twice the target.
-     - ``agc`` from release at codes 0 and 15: [[AGCROWS]]. ``gain_law``: bottom gain [[GAINLAW]].
+       mode removed by pairs on half-signal nodes), hound_gain's native triode shunt, which reaches a loop gain of
+       0.44 to 0.58, and an attack path that drives vctl to vdd while the amplitude is over about twice the target.
+     - ``agc`` from release at codes 0 and 15: the attack takes the release excursion at every corner and code, but the swing then dips to 70 to 90 %
+       of final and recovers on the integrator alone, so at code 0 it is still rising by more than 2 % 1.4 ms after
+       release and the rows are not measured (pending). ``osc`` with the loop connected: wake-up 0.89, 0.91 and
+       1.51 ms at tt, slow and fast.
    * - R26
      - With hound_quad and the detector the macro would draw about 20.2 uW at tt.
      - high
-     - The main follower at 1.06 uA and the output buffer at 0.44 uA; Rin and Rf keep their units, because three
+     - The main follower at 1.06 uA and the output buffer at 0.44 uA. Rin and Rf keep their units, because three
        times the resistance made Rf a distributed line with 84 degrees of lag (``doc/failures.rst``).
-     - ``osc`` at tt with hound_quad (1.28 uA) and hound_agc in the macro: [[POWER]] uW against the 20 uW row.
+     - ``osc`` at tt with hound_quad (1.28 uA) and hound_agc connected: 14.66 uW against the 20 uW row.
    * - R27
      - drive's level moves with the stage's gain, and a coupled d passes every such step, so the attack refires
        on its own steps.
      - high
      - d and q are made from n1 and n2, which sit on vref, never from drive.
-     - ``agc`` and ``osc``: the attack fires once, at release, at every corner and code that ran.
+     - ``agc`` and ``osc``: the swing settles after one attack at every corner and code run.
    * - R28
      - A subthreshold ln cosh detector gives a few mV against mV of offset.
      - high
-     - Square-law pairs of 0.42/32 near moderate inversion on d and q at drive's amplitude, so each pair's common
-       source moves by tens of mV.
-     - ``agc_det`` over eight mismatch samples at tt: balance [[BALMM]] mV, attack over balance [[ATTMM]].
+     - Square-law pairs of 0.42/32 near moderate inversion on d and q at drive's amplitude, so that each pair's
+       common source moves by tens of mV.
+     - ``agc_det`` over eight mismatch samples at tt: balance 124 to 183 mV against 147 to 235 mV, attack
+       threshold over balance 2.35 to 3.44 and past the bench's ramp in two samples. Missed, pending.
    * - R29
      - A 3 % preset sits 25 points off the cut that code 0 needs, and a 5000 rad/s crossover leaves 1.3 to
        1.6 ms of settling.
      - high
-     - The preset servo sets a copy of the shunt to two Rin, a loop gain about 20 % under full; proportional
-       and integral control on the detector's error current with the integrator clamped by its rails and held
-       during blanking and attack.
-     - ``agc``: after a 10 % step in the target at code 0, [[STEP]].
+     - The preset servo sets a copy of the shunt to two Rin, a loop gain about 20 % under full. Proportional
+       and integral control act on the detector's error current, and the integrator is held during blanking and
+       attack and limited by its rails.
+     - ``agc``: the 10 % step in the target at code 0 comes while the swing is still rising from the
+       attack's dip, so its settling is not measured (pending). Open: the proportional path's gain, bounded by the
+       follower's bias, which must stay above the most negative error current.
    * - R30
      - The release step reaches n1 and n2 as a spike that a d^2 + q^2 detector reads as several times the
        target, and an attack armed at 1.15 times the target limit-cycles.
@@ -392,11 +401,12 @@ met on the way in ``doc/failures.rst`` under "Amplitude loop on d and q".
      - Blanking of about 60 us after release, the attack armed until the amplitude has stood under the target
        for a quarter cycle, and its threshold near twice the target, which the transistor loop needed (an attack
        at 1.57 times dug the swing to 56 % at fast).
-     - ``agc_det``: attack over balance [[ATT]] at tt, slow and fast. ``agc``: undershoot [[UNDER]].
+     - ``agc_det``: attack threshold over balance 2.37, 2.38 and 2.35 at tt, slow and fast.
    * - R31
      - n1 and n2 carry their pairs' offsets times the weights; DC-coupled d and q ripple at f.
      - medium
      - d and q are coupled with equal corners onto every gate node, the reference gates too, through 100 fF
        switched-capacitor resistors.
-     - ``agc_det``: ripple of the detected A^2 [[RIPPLE]] with d and q in quadrature and [[RIPPLE10]] with 10
-       degrees of error. ``osc``: THD at out [[THD]].
+     - ``agc_det``: ripple of the detected A^2 of +-8.5, +-10.4 and +-8.2 % with d and q in quadrature and
+       +-25.4 to +-25.6 % with 10 degrees of error. ``osc`` with the loop connected: THD at out -40.9, -39.6 and -40.1 dBc at tt, slow
+       and fast (-28 dBc without the loop).

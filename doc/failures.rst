@@ -413,6 +413,31 @@ An attack near 1.3 times the target dug a hole
   Fix: the attack fires at about 2.2 times the balance (21 units), so it takes only the release excursion and
   leaves the rest to the proportional path.
 
+The loop recovers from the attack on its integrator alone
+  Seen: in the CI run of commit 69758b6, ``agc`` at every corner: after the attack the swing dips to 70 to 90 % of
+  final (209 mVpp at 0.75 ms against 264 at 1.27 ms at tt and code 0) and is still rising by more than 2 % when the
+  target steps at 1.6 ms, so agc_post takes no final swing and the loop's rows are not measured.
+  Cause: the proportional path's gain is bounded by the follower's bias, which must stay above the most negative
+  error current, so under the target the integrator does most of the work.
+  Attempts recorded for agc_overshoot, agc_undershoot, agc_settle and agc_wakeup: (1) soft comparators, the attack
+  at 11 and 14 units and the proportional copy at twice the scale on a 0.42/60 follower: with d and q made by
+  behavioural sources the loop settled to 2 % in 0.37 to 0.77 ms at every corner and code (scratch decks), but on
+  hound_quad's d and q the attack dug to 74 % and the swing crept; (2) cascoded comparators, the attack at 14 then 21
+  units, the proportional copy at four times on a 0.42/80 follower at 1.2 I_PTAT: the dip reached 47 % at fast and
+  code 0; (3) the proportional copy back at twice the scale at 0.6 I_PTAT with 100 fF input resistors: the CI run
+  above. Next: a proportional path that does not saturate under the target, for example a second copy into a
+  resistive load of its own.
+
+The loop in the macro moves the frequency away from the model
+  Seen: in the CI run of commit 69758b6, with hound_quad and hound_agc connected, the regulated model gave 9991,
+  10017, 9968 Hz at code 8 against 9347, 9156, 9435 Hz on transistors, 6.9, 9.4 and 5.6 % apart, against the 3 % of
+  model_agreement; every other locked row that the run reached was met.
+  Cause, in part: the shunt at the regulated cut raises the op-amp's noise gain and the stage's lag, which moves the
+  loop's zero-phase point down by 2.3 to 2.5 % at a 20 % cut (``gain_law``), while the model takes the stage's
+  phase at full gain. The rest was not traced.
+  Fix: none yet. The loop is not connected on main, and the 31 um ladder capacitors that centred code 8 for the
+  free-running loop are back.
+
 Gain control and power
 ----------------------
 

@@ -46,8 +46,7 @@ The amplitude settles today where pair 1's tanh compression absorbs the loop's e
 frequency 21 to 31 % under the ladder's linear point and leaves THD near -28 dBc. The loop that will hold the
 ladder nearly linear is built in two cells and judged on its own benches. It is not connected in `ip/hound.spice`
 yet: with it connected (CI run of commit 69758b6, below) every locked row but one is met, and the model's
-frequency then lies 5.6 to 9.4 % above the transistors', against the 3 % of model_agreement, because the model
-does not yet follow what the shunt does to the stage's phase.
+frequency then lies 5.6 to 9.4 % above the transistors', against the 3 % of model_agreement.
 
 hound_quad (`ip/hound_quad.spice`, typed out by `scripts/gen_hound_quad.py`) buffers n1 and n2 with native
 followers whose gates add about 3 fF to the ladder, and two Miller summers form d and q at drive's amplitude, 90
@@ -78,7 +77,50 @@ and at code 0 steps the target's current by 21 % (10 % of amplitude) on the runn
 detector with d and q of known amplitude, and with 10 degrees of phase error; `quad_fe` gives d and q on the
 opened loop at codes 0, 8 and 15.
 
-AGC_TABLE_PLACEHOLDER
+Figures from the spec stage of the CI run of commit 69758b6 (the run was stopped in its fault stage, before its
+verdict, once its rows were read):
+
+| Figure | Row | tt | slow | fast |
+|---|---|---|---|---|
+| Detector's balance, d and q mV peak (`agc_det`) | 147 to 235 | 181.3 | 181.4 | 182.6 |
+| The same over eight mismatch samples at tt | 147 to 235 | 124 to 183, missed |  |  |
+| Attack threshold over balance (`agc_det`) | 1.7 to 3.2 | 2.37 | 2.38 | 2.35 |
+| The same over eight samples at tt | 1.7 to 3.2 | 2.35 to 3.44, and over 3 (past the bench's ramp) in two, missed |  |  |
+| Ripple of the detected A^2, d and q in quadrature / 10 degrees off (`agc_det`) |  | +-8.5 / +-25.4 % | +-10.4 / +-25.4 % | +-8.2 / +-25.6 % |
+| q against d, worst error from 90 degrees, codes 0, 8, 15 (`quad_fe`) | at most 2 deg | 0.22 deg | 0.09 deg | 0.57 deg |
+| abs(q) over abs(d), worst (`quad_fe`) | within 0.5 dB | 0.02 dB | 0.05 dB | -0.03 dB |
+| hound_quad's supply current (`quad_fe`) |  | 1.28 uA | 1.29 uA | 1.32 uA |
+| Swing at out at code 15, final (`agc`) |  | 290 mVpp | 301 mVpp | 309 mVpp |
+| Swing at code 0 after the attack's dip (`agc`) |  | 209 mVpp at 0.75 ms, 264 at 1.27 ms | 283 at 0.78 ms, 301 at 1.31 ms | 257 at 0.74 ms, 309 at 1.52 ms |
+
+The detector balances within 1 % over the corners, and the attack takes the release excursion at every corner and
+code. The loop misses its own rows: after the attack the swing dips to 70 to 90 % of final and recovers on the
+integrator alone, so at code 0 it is still rising by more than 2 % when the target steps at 1.6 ms, and agc_post
+cannot take a final swing (overshoot, undershoot, settling and the 10 % time are not measured at any corner). Over
+mismatch the balance spreads from 124 to 183 mV, because the pairs' offsets are a few mV against tens of mV of
+signal. Both are pending, with the attempts in `doc/failures.rst`.
+
+With the loop connected in `ip/hound.spice` (the same CI run) the macro met every locked row but model_agreement:
+
+| Figure (osc, model, trim, drift, reach) | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| Swing into 10 pF | at least 200 mVpp | 292 | 307 | 308 |
+| Swing, eight mismatch samples | at least 200 mVpp | 237 to 374 |  |  |
+| THD at out, transistors |  | -40.9 dBc | -39.6 dBc | -40.1 dBc |
+| Wake-up from enable | at most 3 ms | 0.89 ms | 0.91 ms | 1.51 ms |
+| Active power, controller included | at most 20 uW at tt | 14.66 uW |  |  |
+| Frequency at code 8, transistors | 8.5 to 12.5 kHz | 9350 Hz | 9160 Hz | 9437 Hz |
+| Frequency at code 8, regulated model | within 3 % of the transistors | 9991 Hz, 6.9 % | 10017 Hz, 9.4 % | 9968 Hz, 5.6 % |
+| Pull from the linear zero-phase point, model |  | -4.3 % | -5.2 % | -3.4 % |
+| Frequency after one-point trim, error | at most 6 % | 0.26 % | 2.31 % | 2.78 % |
+| Drift at code 8, 0 to 70 C | at most 800 ppm/C | 200 ppm/C |  |  |
+| Best code's error before trim, 60 samples | at most 2 % | worst 1.10 % |  |  |
+
+The transistors run 6 to 9 % under the model. Part of that is the shunt: at the regulated cut it raises the
+op-amp's noise gain and so the stage's lag, which moves the loop's zero-phase point down by 2.3 to 2.5 % at a
+20 % cut on `gain_law`, while the model holds the stage's phase at full gain. The rest was not traced. Until the
+model follows the stage at the regulated cut, the loop stays out of the macro (`signoff/pending`,
+hound_agc_macro).
 
 hound_gain's gain control is the port vctl: four native nfet_03v3_nvt of 0.46/0.9 in series from Rin's midpoint
 to vr, in triode, with the gate on vctl. vctl at vss is full gain, and raising it cuts the gain. The `gain_law`
