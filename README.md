@@ -143,17 +143,16 @@ by 7 to 12 % at the bottom of the range.
 
 ## Results
 
-Every figure in the table below is from one run, the whole CI run (`.ci/run` on a clean clone) of commit 2432108,
-unless the row says otherwise. hound_ladder is drawn (`layout/hound_ladder.tcl`, built by `make layout`) and every
-figure that simulates it uses the netlist that signoff extracts from that layout, with capacitance. The other blocks
-are simulated from their schematics with estimated wire loads, and the controller runs as RTL under Icarus (as kit
+Every figure in the table below is from the whole CI run (`.ci/run` on a clean clone) of commit 2432108, unless
+the row says otherwise. That run predates hound_gain's shunt and the cut of the main follower to 1.06 uA and of
+the output follower to 0.44 uA; with those, `signoff sim` of `osc` at tt gave 10089 Hz, 881 mVpp, a wake-up of
+0.774 ms, THD of -28.5 dBc and 11.63 uW (commit 939adaa). hound_ladder is drawn (`layout/hound_ladder.tcl`, built by `make layout`) and every figure that
+simulates it uses the netlist that signoff extracts from that layout, with capacitance. The other blocks are
+simulated from their schematics with estimated wire loads, and the controller runs as RTL under Icarus (as kit
 cells in `powerdown` and in the controller's share of `osc`). Corners are tt 1.8 V 27 C, slow (ss, res and cap high)
-1.62 V 0 C and fast (ff, res and cap low) 1.98 V 70 C. The mismatch rows use fixed-seed samples. `signoff run` ends
-SIGNOFF PASS on `signoff/ladder.toml` and SIGNOFF OPEN on `signoff/hound.toml`, whose only open items are the three
-rows of the amplitude loop's own bench that hound_agc misses (it is not in the macro yet). Every row of the
-specification is met but the stretch row on THD, which gates nothing (design review R13). `signoff/pending` also
-lists two stretch rows of the project's own, the blocks of the next phase, the macro's rows that wait for the
-amplitude loop to be connected, and one finding on the controller's gate netlist.
+1.62 V 0 C and fast (ff, res and cap low) 1.98 V 70 C. The mismatch rows use fixed-seed samples. `signoff/pending`
+lists what is open: the amplitude loop's connection and its own rows, two stretch rows, the quadrature output and
+the clock monitor of the next phase, and one finding on the controller's gate netlist.
 
 ![hound_ladder as drawn](doc/ladder_layout.png)
 
@@ -198,12 +197,12 @@ picture is rendered from the built layout by `make plot-layout` (`scripts/plot_l
 The model's small-signal rows, the loop-gain rows, the stage's margin through the ladder, the supply rows and the
 chain's spread are the project's own rows in `signoff/hound.toml`; the others are the specification's.
 `signoff/ladder.toml` also holds DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction of the drawn
-ladder and its planted layout fault. The four other planted faults, each caught in CI, are in `signoff/hound.toml`:
+ladder and its planted layout fault. The five other planted faults are in `signoff/hound.toml`:
 the op-amp without its nulling resistor (caught by the op-amp's margin), the controller's counter with a synchronous
 clear (caught by the logic bench), the bias array with its 4-unit trim groups drawn as 8 units (caught by the
-model's reach at fast: 6.8 % from 10 kHz at the best code) and hound_agc's target drawn with 5 replica units instead
-of 15 (caught by agc_balance: in `signoff sim` of `agc_det` at tt on commit 2c3a043 with the patch applied, the
-detector balances at 116 mV, against a floor of 147 mV). The five crossings of `doc/crossings.rst` and the
+model's reach at fast: 6.8 % from 10 kHz at the best code), hound_agc's target group of seven vbn units drawn with
+three (aimed at agc_balance: the square law puts the balance near 0.65 of its 181 mV) and hound_quad's d summer taking
+its n1 resistor from the n2 follower (aimed at quad_fe's phase row). The five crossings of `doc/crossings.rst` and the
 clock-gap runs of design review R18 were run outside CI.
 
 Active power is the `osc` bench's `power_uw`, the sum of two parts that it also prints. `power_analog_uw` is the
@@ -243,6 +242,14 @@ wake-up, and `.noise` of the opened loop gives phase-noise and jitter estimates,
 | `reach` | the block benches at 27 C and 1.8 V on the corner's process, the model at every code | `best_error_pct` (row trim_reach, 20 samples at each corner), the model's trim search |
 
 In the CI run of commit 2432108 the model gives 10104, 9614, 10692 Hz at code 8 at tt, slow and fast, against 10045, 9579, 10642 Hz from the transistor run in the same bench, with a predicted swing of 887, 910, 877 mVpp against 879, 892, 871 mVpp and a pull of -26.2, -30.4, -20.9 % from the small-signal zero-phase frequency. The model's code and neighbour search picks the same codes as `trim` on transistors. Its tests, with known answers, are in `tests/test_model.py`.
+
+The model also has a regulated mode, for the macro with its amplitude loop: drive's amplitude is given, the
+stage's gain is whatever closes the loop at that amplitude, and the pairs' residual compression sets the
+frequency, the pull from the linear zero-phase point and THD (`operating_point` in `model/loop.py`). The `model`
+and `reach` benches run it when given `--amplitude` or `HOUND_DRIVE_AMPLITUDE`, a number in mV or BENCH.FIGURE;
+from `agc_det.balance_mv` the `model` bench divides by hound_quad's gain from drive (`quad_fe`) and still compares
+with its transistor run at code 8. `signoff/hound.toml` runs both free while the loop is out of the macro. The
+known answers for the regulated mode are in `tests/test_model.py`.
 
 ## Getting started
 
