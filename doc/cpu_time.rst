@@ -320,3 +320,16 @@ adds the amplitude loop's benches (``agc``, two 5 ms transients a corner, and ``
 gate-level runs inside every ``osc`` run (about 50 s of CPU each). The run before it, on commit 1820a88, took
 20:22 and 9336 s and failed, because ``osc`` then required an exact count from the controller's gate netlist,
 which three of the eight mismatch samples missed.
+
+CI run of commit 69758b6
+------------------------
+
+This run connected the amplitude loop in the macro. The whole ``.ci/run`` on a clean clone with an empty HOME was
+stopped after 43 minutes of wall time, while the last ``agc_det`` mismatch samples were running and before the
+fault stage, because the regulated model had missed model_agreement and the loop was to be taken out of the macro
+for the landing. The whole-circuit transients run about twice as long as before with hound_quad and hound_agc in
+them: ``osc`` at tt, slow and fast spanned about 19 minutes each beside the other benches, ``trim`` and ``model``
+about 10 minutes at each corner, and ``agc`` (two transients of 2.4 and 2.0 ms with the 200 kHz clock) about 8
+minutes at each corner. The bench time-outs were raised to three times these spans or more (``osc`` 75, ``trim``
+120, ``drift`` 90, ``model`` 90, ``reach`` 60, ``agc`` 60, ``agc_det`` 45 minutes) before that run.
+

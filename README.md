@@ -77,8 +77,8 @@ and at code 0 steps the target's current by 21 % (10 % of amplitude) on the runn
 detector with d and q of known amplitude, and with 10 degrees of phase error; `quad_fe` gives d and q on the
 opened loop at codes 0, 8 and 15.
 
-Figures from the spec stage of the CI run of commit 69758b6 (the run was stopped in its fault stage, before its
-verdict, once its rows were read):
+Figures from the CI run of commit 69758b6, which was stopped after 43 minutes, while its last `agc_det` mismatch
+samples were running, and before its fault stage and verdict; every other bench had finished:
 
 | Figure | Row | tt | slow | fast |
 |---|---|---|---|---|
