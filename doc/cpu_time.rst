@@ -328,8 +328,8 @@ This run connected the amplitude loop in the macro. The whole ``.ci/run`` on a c
 stopped after 43 minutes of wall time, while the last ``agc_det`` mismatch samples were running and before the
 fault stage, because the regulated model had missed model_agreement and the loop was to be taken out of the macro
 for the landing. The whole-circuit transients run about twice as long as before with hound_quad and hound_agc in
-them: ``osc`` at tt, slow and fast spanned about 19 minutes each beside the other benches, ``trim`` and ``model``
-about 10 minutes at each corner, and ``agc`` (two transients of 2.4 and 2.0 ms with the 200 kHz clock) about 8
-minutes at each corner. The bench time-outs were raised to three times these spans or more (``osc`` 75, ``trim``
+them. From its folders' times, ``osc`` at the three corners and its eight samples spanned 19 minutes beside the
+other benches, ``trim`` 11 and ``model`` 10 minutes; ``agc`` (transients of 2.4 and 2.0 ms with the 200 kHz
+clock) took about 8 minutes a corner in ``signoff sim`` on a loaded machine. The bench time-outs were raised to three times these spans or more (``osc`` 75, ``trim``
 120, ``drift`` 90, ``model`` 90, ``reach`` 60, ``agc`` 60, ``agc_det`` 45 minutes) before that run.
 
