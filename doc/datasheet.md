@@ -5,12 +5,15 @@ transceiver. It is an RC phase-shift oscillator whose three resistors are subthr
 tied as a follower so that it looks like a grounded resistor R = 2nU_T/I to a mid-rail reference. Their tail
 currents come from a beta multiplier whose resistor is a capacitor switched by the 200 kHz clock, so the frequency
 is a capacitor ratio times the clock, set to 10 kHz by a 4-bit trim in steps of 1/(32 + code). It runs from one
-supply of 1.62 to 1.98 V over 0 to 70 C, draws 18.1 uW, and has a power-down input and a ready output.
+supply of 1.62 to 1.98 V over 0 to 70 C, draws 11.6 uW at tt (signoff sim of osc at commit 939adaa), and has a
+power-down input and a ready output.
 
 All figures below come from simulation in ngspice 45 with the sky130A models. The ladder core (hound_ladder) is
 drawn and its figures use the netlist extracted from its layout, with capacitance; the other blocks are simulated
 from their schematics with estimated wire loads. Each figure names the run that made it. "CI run" means the run of
-`.ci/run` on a clean clone of commit 279ccd2 (`doc/cpu_time.rst`).
+`.ci/run` on a clean clone of commit 279ccd2 (`doc/cpu_time.rst`). That run predates the cut of the main follower
+to 1.06 uA and of the output follower to 0.44 uA (README, Results), which took the power at tt from 18.07 to
+11.63 uW and left frequency, swing and wake-up within 0.5 % at tt; the other figures below were not rerun since.
 
 ## Block diagram
 
