@@ -146,7 +146,12 @@ by 7 to 12 % at the bottom of the range.
 Every figure in the table below is from the whole CI run (`.ci/run` on a clean clone) of commit 2432108, unless
 the row says otherwise. That run predates hound_gain's shunt and the cut of the main follower to 1.06 uA and of
 the output follower to 0.44 uA; with those, `signoff sim` of `osc` at tt gave 10089 Hz, 881 mVpp, a wake-up of
-0.774 ms, THD of -28.5 dBc and 11.63 uW (commit 939adaa). hound_ladder is drawn (`layout/hound_ladder.tcl`, built by `make layout`) and every figure that
+0.774 ms, THD of -28.5 dBc and 11.63 uW (commit 939adaa). The CI run of commit 1b5dfcd, with those cuts and the
+amplitude loop's blocks on their own benches, gave at tt, slow and fast: 10089, 9491, 10894 Hz at code 8 and 881,
+918, 832 mVpp (8 samples at tt 810 to 904 mVpp over the six that finished before this was written), wake-up
+0.78, 0.67, 0.97 ms, active power 11.63 uW at tt, trimmed error 0.89, 1.61, 0.45 %, drift 5.2 ppm/C, the best
+untrimmed code within 1.44 % over the 60 samples, model against transistors 0.83, 0.28, 0.13 % and power-down
+4.24 nA at fast. hound_ladder is drawn (`layout/hound_ladder.tcl`, built by `make layout`) and every figure that
 simulates it uses the netlist that signoff extracts from that layout, with capacitance. The other blocks are
 simulated from their schematics with estimated wire loads, and the controller runs as RTL under Icarus (as kit
 cells in `powerdown` and in the controller's share of `osc`). Corners are tt 1.8 V 27 C, slow (ss, res and cap high)
