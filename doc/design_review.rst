@@ -339,8 +339,9 @@ Fifth review
 The fourth revision of the plan (a detector from the ladder's quadrature phases, a deep triode shunt, an attack
 path, hound_quad's front end) was reviewed before it was built (R25 to R29), and a behavioural run of its loop on
 the project's cells found two more cases (R30, R31). All seven are built, each with its bench, and the failures met
-on the way are in ``doc/failures.rst`` under "Amplitude loop on d and q". Figures are from the CI run of commit
-69758b6, which connected the loop in ``ip/hound.spice``. That run met every locked row of the macro it reached but
+on the way are in ``doc/failures.rst`` under "Amplitude loop on d and q". The block benches' figures are from the CI
+run of commit 1b5dfcd, the macro's with the loop from the CI run of commit 69758b6, which connected it in
+``ip/hound.spice`` with 36.2 um ladder capacitors and was stopped after 43 minutes, before its fault stage. That run met every locked row of the macro it reached but
 one: the regulated model's frequency lay 6.9, 9.4 and 5.6 % over the transistors' at tt, slow and fast, against
 the 3 % of model_agreement. So the loop is not connected on main, and the key hound_agc_macro stands in
 ``signoff/pending``.
@@ -361,10 +362,10 @@ the 3 % of model_agreement. So the loop is not connected on main, and the key ho
      - hound_quad's d and q into a square-law detector of d^2 + q^2 (source-coupled pairs, with the common
        mode removed by pairs on half-signal nodes), hound_gain's native triode shunt, which reaches a loop gain of
        0.44 to 0.58, and an attack path that drives vctl to vdd while the amplitude is over about twice the target.
-     - ``agc`` from release at codes 0 and 15: the attack takes the release excursion at every corner and code, but the swing then dips to 70 to 90 %
-       of final and recovers on the integrator alone, so at code 0 it is still rising by more than 2 % 1.4 ms after
-       release and the rows are not measured (pending). ``osc`` with the loop connected: wake-up 0.89, 0.91 and
-       1.51 ms at tt, slow and fast.
+     - ``agc`` from release at codes 0 and 15 (CI run of commit 1b5dfcd): overshoot 1.9 and 2.0 %, smallest
+       swing 70 and 85 % of final, within 10 % after 0.86 and 0.60 ms, within 2 % after 1.28 and 1.18 ms (row 1 ms)
+       at tt and slow; at fast code 15 the swing creeps after the attack and the rows are not measured (pending).
+       ``osc`` with the loop connected (CI run of 69758b6): wake-up 0.89, 0.91 and 1.51 ms.
    * - R26
      - With hound_quad and the detector the macro would draw about 20.2 uW at tt.
      - high
@@ -391,9 +392,9 @@ the 3 % of model_agreement. So the loop is not connected on main, and the key ho
      - The preset servo sets a copy of the shunt to two Rin, a loop gain about 20 % under full. Proportional
        and integral control act on the detector's error current, and the integrator is held during blanking and
        attack and limited by its rails.
-     - ``agc``: the 10 % step in the target at code 0 comes while the swing is still rising from the
-       attack's dip, so its settling is not measured (pending). Open: the proportional path's gain, bounded by the
-       follower's bias, which must stay above the most negative error current.
+     - ``agc`` (CI run of commit 1b5dfcd): after a 21 % step in the target current at code 0 the amplitude
+       moves 16.5 and 18.2 % and settles to 2 % in 0.21 and 0.25 ms at tt and slow, a crossover of 8160 and 8780
+       rad/s (2.2 over the 10 to 90 % rise). Open: the recovery after the attack, which the integrator makes alone.
    * - R30
      - The release step reaches n1 and n2 as a spike that a d^2 + q^2 detector reads as several times the
        target, and an attack armed at 1.15 times the target limit-cycles.

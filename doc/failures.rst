@@ -414,9 +414,11 @@ An attack near 1.3 times the target dug a hole
   leaves the rest to the proportional path.
 
 The loop recovers from the attack on its integrator alone
-  Seen: in the CI run of commit 69758b6, ``agc`` at every corner: after the attack the swing dips to 70 to 90 % of
-  final (209 mVpp at 0.75 ms against 264 at 1.27 ms at tt and code 0) and is still rising by more than 2 % when the
-  target steps at 1.6 ms, so agc_post takes no final swing and the loop's rows are not measured.
+  Seen: in the CI run of commit 69758b6 (36.2 um ladder, near 9.4 kHz), ``agc`` at every corner: after the attack
+  the swing dips to 70 to 90 % of final (209 mVpp at 0.75 ms against 264 at 1.27 ms at tt and code 0) and is still
+  rising by more than 2 % when the target steps at 1.6 ms, so agc_post takes no final swing. On main's 31 um ladder
+  (CI run of commit 1b5dfcd) the loop settles to 2 % in 1.28 and 1.18 ms at tt and slow, and at fast code 15 it
+  creeps from 146 to 167 mVpp between 0.6 and 1.8 ms.
   Cause: the proportional path's gain is bounded by the follower's bias, which must stay above the most negative
   error current, so under the target the integrator does most of the work.
   Attempts recorded for agc_overshoot, agc_undershoot, agc_settle and agc_wakeup: (1) soft comparators, the attack

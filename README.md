@@ -77,30 +77,37 @@ and at code 0 steps the target's current by 21 % (10 % of amplitude) on the runn
 detector with d and q of known amplitude, and with 10 degrees of phase error; `quad_fe` gives d and q on the
 opened loop at codes 0, 8 and 15.
 
-Figures from the CI run of commit 69758b6, which was stopped after 43 minutes, while its last `agc_det` mismatch
-samples were running, and before its fault stage and verdict; every other bench had finished:
+Figures from the CI run of commit 1b5dfcd (the benches run the loop on the stand-in bias with the 31 um ladder
+of main):
 
 | Figure | Row | tt | slow | fast |
 |---|---|---|---|---|
 | Detector's balance, d and q mV peak (`agc_det`) | 147 to 235 | 181.3 | 181.4 | 182.6 |
 | The same over eight mismatch samples at tt | 147 to 235 | 124 to 183, missed |  |  |
 | Attack threshold over balance (`agc_det`) | 1.7 to 3.2 | 2.37 | 2.38 | 2.35 |
-| The same over eight samples at tt | 1.7 to 3.2 | 2.35 to 3.44, and over 3 (past the bench's ramp) in two, missed |  |  |
+| The same over eight samples at tt | 1.7 to 3.2 | 2.35 to 3.44, and past the bench's ramp of 3 in two, missed |  |  |
 | Ripple of the detected A^2, d and q in quadrature / 10 degrees off (`agc_det`) |  | +-8.5 / +-25.4 % | +-10.4 / +-25.4 % | +-8.2 / +-25.6 % |
 | q against d, worst error from 90 degrees, codes 0, 8, 15 (`quad_fe`) | at most 2 deg | 0.22 deg | 0.09 deg | 0.57 deg |
 | abs(q) over abs(d), worst (`quad_fe`) | within 0.5 dB | 0.02 dB | 0.05 dB | -0.03 dB |
 | hound_quad's supply current (`quad_fe`) |  | 1.28 uA | 1.29 uA | 1.32 uA |
-| Swing at out at code 15, final (`agc`) |  | 290 mVpp | 301 mVpp | 309 mVpp |
-| Swing at code 0 after the attack's dip (`agc`) |  | 209 mVpp at 0.75 ms, 264 at 1.27 ms | 283 at 0.78 ms, 301 at 1.31 ms | 257 at 0.74 ms, 309 at 1.52 ms |
+| Swing at out, codes 0 / 15 (`agc`) |  | 283 / 294 mVpp | 296 / 302 mVpp | 294 / 166 mVpp, still moving |
+| Overshoot after first reaching final (`agc`) | at most 10 % | 1.9 % | 2.0 % | not measured |
+| Smallest swing after first reaching final (`agc`) | at least 50 % | 70 % | 85 % | not measured |
+| Settling to 2 % from release (`agc`) | at most 1 ms | 1.28 ms | 1.18 ms | not measured |
+| Settling to 10 % from release (`agc`) | at most 2.2 ms | 0.86 ms | 0.60 ms | not measured |
+| After the 21 % target step at code 0: amplitude step, settling to 2 %, crossover (`agc`) |  | 16.5 %, 0.21 ms, 8160 rad/s | 18.2 %, 0.25 ms, 8780 rad/s |  |
+| THD at out, codes 0 / 15 (`agc`) |  | -41.7 / -43.4 dBc | -40.5 / -41.4 dBc |  |
 
-The detector balances within 1 % over the corners, and the attack takes the release excursion at every corner and
-code. The loop misses its own rows: after the attack the swing dips to 70 to 90 % of final and recovers on the
-integrator alone, so at code 0 it is still rising by more than 2 % when the target steps at 1.6 ms, and agc_post
-cannot take a final swing (overshoot, undershoot, settling and the 10 % time are not measured at any corner). Over
-mismatch the balance spreads from 124 to 183 mV, because the pairs' offsets are a few mV against tens of mV of
-signal. Both are pending, with the attempts in `doc/failures.rst`.
+The crossover is 2.2 over the 10 to 90 % rise of the amplitude after the target step. The detector balances within
+1 % over the corners and the attack takes the release excursion at every corner and code. After the attack the
+swing recovers on the integrator alone, so settling to 2 % takes 1.2 to 1.3 ms at tt and slow, and at fast code 15
+creeps from 146 to 167 mVpp between 0.6 and 1.8 ms, where agc_post can take no final swing. Over mismatch the
+balance spreads from 124 to 183 mV, because the pairs' offsets are a few mV against tens of mV of signal. These
+rows are pending, with the attempts in `doc/failures.rst`.
 
-With the loop connected in `ip/hound.spice` (the same CI run) the macro met every locked row but model_agreement:
+With the loop connected in `ip/hound.spice` and the ladder's capacitors at 36.2 um for the regulated pull (the CI run
+of commit 69758b6, stopped after 43 minutes while its last `agc_det` samples ran, before its fault stage and
+verdict) the macro met every locked row but model_agreement:
 
 | Figure (osc, model, trim, drift, reach) | Limit | tt | slow | fast |
 |---|---|---|---|---|
