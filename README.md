@@ -155,7 +155,7 @@ the row says otherwise. That run predates hound_gain's shunt and the cut of the 
 the output follower to 0.44 uA; with those, `signoff sim` of `osc` at tt gave 10089 Hz, 881 mVpp, a wake-up of
 0.774 ms, THD of -28.5 dBc and 11.63 uW (commit 939adaa). The CI run of commit 1b5dfcd, with those cuts and the
 amplitude loop's blocks on their own benches, gave at tt, slow and fast: 10089, 9491, 10894 Hz at code 8 and 881,
-918, 832 mVpp (8 samples at tt 810 to 904 mVpp over the six that finished before this was written), wake-up
+918, 832 mVpp (810 to 911 mVpp over the 8 samples at tt), wake-up
 0.78, 0.67, 0.97 ms, active power 11.63 uW at tt, trimmed error 0.89, 1.61, 0.45 %, drift 5.2 ppm/C, the best
 untrimmed code within 1.44 % over the 60 samples, model against transistors 0.83, 0.28, 0.13 % and power-down
 4.24 nA at fast. hound_ladder is drawn (`layout/hound_ladder.tcl`, built by `make layout`) and every figure that
@@ -213,8 +213,8 @@ ladder and its planted layout fault. The five other planted faults are in `signo
 the op-amp without its nulling resistor (caught by the op-amp's margin), the controller's counter with a synchronous
 clear (caught by the logic bench), the bias array with its 4-unit trim groups drawn as 8 units (caught by the
 model's reach at fast: 6.8 % from 10 kHz at the best code), hound_agc's target group of seven vbn units drawn with
-three (aimed at agc_balance: the square law puts the balance near 0.65 of its 181 mV) and hound_quad's d summer taking
-its n1 resistor from the n2 follower (aimed at quad_fe's phase row). The five crossings of `doc/crossings.rst` and the
+three (caught by agc_balance) and hound_quad's d summer taking its n1 resistor from the n2 follower (caught by
+quad_fe's phase row), each caught in the CI run of commit 1b5dfcd. The five crossings of `doc/crossings.rst` and the
 clock-gap runs of design review R18 were run outside CI.
 
 Active power is the `osc` bench's `power_uw`, the sum of two parts that it also prints. `power_analog_uw` is the
