@@ -333,3 +333,13 @@ other benches, ``trim`` 11 and ``model`` 10 minutes; ``agc`` (transients of 2.4 
 clock) took about 8 minutes a corner in ``signoff sim`` on a loaded machine. The bench time-outs were raised to three times these spans or more (``osc`` 75, ``trim``
 120, ``drift`` 90, ``model`` 90, ``reach`` 60, ``agc`` 60, ``agc_det`` 45 minutes) before that run.
 
+CI run of commit 1b5dfcd
+------------------------
+
+With the amplitude loop's blocks on their own benches and out of the macro, the whole ``.ci/run`` on a clean clone
+with an empty HOME took 34:31 of wall time and 212 minutes of CPU on 8 cores (``time`` around it), with SIGNOFF OPEN
+on ``signoff/hound.toml`` (38 of 44 spec items, the six open ones pending; 5 of 5 faults caught) and SIGNOFF PASS on
+``signoff/ladder.toml``. The spec check of ``signoff/hound.toml`` took 1672 s and its faults 371 s. Against the
+run of commit 2432108 it adds ``agc`` (transients of 2.4 and 2.0 ms with the 200 kHz clock at each corner),
+``agc_det`` at the corners and over eight samples, ``quad_fe`` and ``gain_law``. It misses the aim of 30 minutes.
+
