@@ -3,6 +3,8 @@ gain-control shunt of SH_N native devices in series (python3 scripts/gen_hound_g
 
 from pathlib import Path
 
+from netlist_units import SIDEWALL_F_PER_UM, femto, fmt, junction
+
 # Rf's unit and Rin's two halves are one length of res_high_po_0p35 (UNIT_L um, about 224 kohm at 200 um).
 UNIT_L = 200
 RF_UNITS = 59
@@ -13,21 +15,6 @@ SH_BODY = "vss"
 SH_W = 0.46
 SH_L = 0.9
 SH_N = 4
-# sidewall of res_high_po: 55 aF/um on each edge
-SIDEWALL_F_PER_UM = 0.11e-15
-
-
-def fmt(value):
-    return f"{value:g}"
-
-
-def femto(farads):
-    return f"{farads * 1e15:g}f"
-
-
-def junction(width):
-    """Area and perimeter of a source or drain of width W with a 0.29 um contact strip."""
-    return f"as={fmt(round(0.29 * width, 4))} ad={fmt(round(0.29 * width, 4))} ps={fmt(round(2 * (width + 0.29), 4))} pd={fmt(round(2 * (width + 0.29), 4))}"
 
 
 def shunt():

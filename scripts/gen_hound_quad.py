@@ -2,6 +2,8 @@
 
 from pathlib import Path
 
+from netlist_units import SIDEWALL_F_PER_UM, fmt, junction
+
 ROOT = Path(__file__).resolve().parent.parent
 
 # resistor chains of res_high_po_0p35: segments and the length of each, um
@@ -19,19 +21,6 @@ CQD_SIDE = 10.32
 # output sinks in units of 1/1 at I_PTAT each; the output PMOS keeps the mirror load's current density
 Q_SINK = 14
 D_SINK = 10
-# sidewall of res_high_po: 55 aF/um on each edge
-SIDEWALL_F_PER_UM = 0.11e-15
-
-
-def fmt(value):
-    return f"{value:g}"
-
-
-def junction(width):
-    """Area and perimeter of a source or drain of width W with a 0.29 um contact strip."""
-    area = fmt(round(0.29 * width, 4))
-    perimeter = fmt(round(2 * (width + 0.29), 4))
-    return f"as={area} ad={area} ps={perimeter} pd={perimeter}"
 
 
 def output_stage(name, units):
