@@ -134,7 +134,7 @@ to vr, in triode, with the gate on vctl. vctl at vss is full gain, and raising i
 bench steps vctl on the opened loop (stand-in bias, as `loopgain`) and prints the loop's gain at its zero-phase
 point at each step.
 
-| Figure (`gain_law`, signoff sim) | Row | tt | slow | fast |
+| Figure (`gain_law`, signoff sim at commit 939adaa) | Row | tt | slow | fast |
 |---|---|---|---|---|
 | Loop gain at full gain, codes 0 / 15 |  | 1.327 / 1.254 | 1.442 / 1.383 | 1.216 / 1.132 |
 | Loop gain with vctl at vdd - 0.1 V, the worse code | at most 0.6 | 0.447 | 0.544 | 0.396 |
