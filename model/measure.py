@@ -116,23 +116,11 @@ def swing(time, value, start=None, count=10):
 def wakeup(time, value, enable_time, tolerance=0.1, count=10):
     """Time from enable until every later cycle's swing lies within tolerance of the final swing.
 
-    The cycles are cut at the settled midline, as in envelope(): with the amplitude loop the swing is a few
-    hundred mV, and the release excursion would put a midline taken over the whole run under every later cycle.
+    This is settling() from enable. Its cycles are cut at the settled midline, as in envelope(): with the
+    amplitude loop the swing is a few hundred mV, and the release excursion would put a midline taken over the
+    whole run under every later cycle.
     """
-    edges, swings = envelope(time, value, enable_time)
-    if len(swings) < count + 1:
-        raise MeasureError(f"only {len(swings)} cycles after enable, need {count + 1} or more")
-
-    final = np.mean(swings[-count:])
-    outside = np.nonzero(np.abs(swings - final) > tolerance * final)[0]
-    if len(outside) == 0:
-        settled = edges[0]
-    else:
-        last = outside[-1]
-        if last >= len(swings) - count:
-            raise MeasureError("swing has not settled within the run")
-        settled = edges[last + 1]
-    return settled - enable_time
+    return settling(time, value, enable_time, tolerance, count)
 
 
 def envelope(time, value, start):
