@@ -72,10 +72,7 @@ def main(argv=None):
         wakeup = RELEASE_CLOCKS / CLOCK_HZ + measure.wakeup(times, drive, 0.0)
         estimate = noise_estimate(loop, frequency, amplitude, folder, header, netlist)
 
-        start = time[-1] - TRANSISTOR_WINDOW
-        f_transistor = measure.frequency(time, out, start)
-        swing_transistor = measure.swing(time, out, start)
-        thd_transistor, _ = measure.distortion(time, out, start)
+        transistor_figures = against_transistors(time, out, frequency)
     except (RunError, ModelError, measure.MeasureError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -96,13 +93,21 @@ def main(argv=None):
         ("h2_dbc", levels[2]),
         ("h3_dbc", levels[3]),
         ("wakeup_ms", 1e3 * wakeup),
-        ("f_transistor_hz", f_transistor),
-        ("swing_transistor_mvpp", 1e3 * swing_transistor),
-        ("thd_transistor_dbc", thd_transistor),
-        ("freq_error_pct", error_pct(frequency, f_transistor)),
-    ]
+    ] + transistor_figures
     figures += list(estimate.items())
     return measure.print_figures(figures, "model")
+
+
+def against_transistors(time, out, frequency):
+    """The transistor run's figures over its last window, and the model's frequency error against it."""
+    start = time[-1] - TRANSISTOR_WINDOW
+    f_transistor = measure.frequency(time, out, start)
+    return [
+        ("f_transistor_hz", f_transistor),
+        ("swing_transistor_mvpp", 1e3 * measure.swing(time, out, start)),
+        ("thd_transistor_dbc", measure.distortion(time, out, start)[0]),
+        ("freq_error_pct", error_pct(frequency, f_transistor)),
+    ]
 
 
 def noise_estimate(loop, frequency, amplitude, folder, header, netlist):
@@ -180,10 +185,7 @@ def regulated(source):
         third = loop.distortion(omega, amplitude)
         estimate = noise_estimate(loop, frequency, amplitude, folder, header, netlist)
 
-        start = time[-1] - TRANSISTOR_WINDOW
-        f_transistor = measure.frequency(time, out, start)
-        swing_transistor = measure.swing(time, out, start)
-        thd_transistor, _ = measure.distortion(time, out, start)
+        transistor_figures = against_transistors(time, out, frequency)
     except (RunError, ModelError, measure.MeasureError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -203,12 +205,7 @@ def regulated(source):
     ]
     figures += [(f"compression_pair{index}", value) for index, value in enumerate(compression, start=1)]
     figures += [("thd_dbc", 20 * math.log10(third)), ("h3_dbc", 20 * math.log10(third))]
-    figures += [
-        ("f_transistor_hz", f_transistor),
-        ("swing_transistor_mvpp", 1e3 * swing_transistor),
-        ("thd_transistor_dbc", thd_transistor),
-        ("freq_error_pct", error_pct(frequency, f_transistor)),
-    ]
+    figures += transistor_figures
     figures += list(estimate.items())
     return measure.print_figures(figures, "model")
 
