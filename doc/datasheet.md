@@ -13,7 +13,8 @@ drawn and its figures use the netlist extracted from its layout, with capacitanc
 from their schematics with estimated wire loads. Each figure names the run that made it. "CI run" means the run of
 `.ci/run` on a clean clone of commit 279ccd2 (`doc/cpu_time.rst`). That run predates the cut of the main follower
 to 1.06 uA and of the output follower to 0.44 uA (README, Results), which took the power at tt from 18.07 to
-11.63 uW and left frequency, swing and wake-up within 0.5 % at tt; the other figures below were not rerun since.
+11.63 uW and left frequency, swing and wake-up within 0.5 % at tt. A figure that names a later run, such as the CI run
+of commit 1b5dfcd, is from that run, on the circuit as it stands; the others were not rerun since.
 
 ## Block diagram
 
@@ -49,10 +50,17 @@ switches (`make plot-layout`).
 | vdd | supply | 1.62 to 1.98 V | supply of every block |
 | vss | supply | 0 V | ground |
 | clk | input | full swing, 200 kHz | reference clock of the switched-capacitor bias; the frequency is proportional to it |
-| en | input | CMOS | high runs the macro; low is power-down and clears the controller |
+| en | input | CMOS | high runs the macro; low is power-down and clears the controller; low while vdd ramps (below) |
 | trim0 to trim3 | input | CMOS | frequency trim, binary, trim3 the most significant; code 8 is mid-scale |
 | out | output | sine about vdd/2 | the oscillator through a native follower, into up to 10 pF |
 | ready | output | CMOS | high 512 clocks after run, when the amplitude has long settled; low in power-down |
+
+en must be held low until vdd is within its range. The controller has no power-on clear: only en low clears its
+synchroniser and its counter. With en high while vdd ramps, or tied to vdd, the counter starts wherever the ramp
+leaves it; from a count of 128 or more release rises together with run, before the reference has settled, and from
+a count of 512 or more the counter holds, so ready is high from the first clocks and says nothing about the output.
+The benches hold en low for their first 100 us, which clears the controller, so every figure in this datasheet,
+the wake-up and ready timing among them, assumes a controller cleared by en low once vdd is up.
 
 The trim pins are meant to be static. A change of code while the oscillator runs was not simulated, so change
 them while en is low.
@@ -65,11 +73,14 @@ figures are over fixed-seed samples. "Extracted" means the whole circuit with th
 means the Python model fed by block benches at the same corner; "schematic" means a block bench on schematics.
 
 The table is from the CI run of commit 2432108, whose circuit differs from commit 279ccd2 by Rin in two halves,
-the ladder's n1 and n2 pins and the controller's share of the active power.
+the ladder's n1 and n2 pins and the controller's share of the active power. The trim row alone is from the CI run
+of commit 1b5dfcd, whose circuit is the one this datasheet describes. Its codes at slow and fast are from
+`signoff sim signoff/hound.toml trim` at those corners on commit 3a47ded (same circuit), which gave the same errors,
+1.609 and 0.454 %; at tt the trim conditions are the corner's own, and code 8's 10089 Hz is the 0.89 %.
 
 | Row | Limit | tt | slow | fast | Bench | Source |
 |---|---|---|---|---|---|---|
-| Frequency after one-point trim, error from 10 kHz | at most 6 % | 0.44 % (code 8) | 0.40 % (code 10) | 0.82 % (code 6) | trim | extracted |
+| Frequency after one-point trim, error from 10 kHz (CI run of commit 1b5dfcd) | at most 6 % | 0.89 % (code 8) | 1.61 % (code 11) | 0.45 % (code 5) | trim | extracted |
 | Drift at code 8, 0 to 70 C | at most 800 ppm/C at tt | 68 ppm/C |  |  | drift | extracted |
 | Best code's error before trim, 20 samples a corner | at most 2 % | worst 1.38 % over the 60 |  |  | reach | model |
 | Wake-up from enable | at most 3 ms | 0.77 ms | 0.67 ms | 0.96 ms | osc | extracted |
@@ -128,9 +139,10 @@ The controller counts clock cycles from en, so its timing is in clocks and scale
 
 The reference settles to within 2 % of its current in 185, 200, 210 us (slow, tt, fast) after run. Release then steps
 drive from vss to its working level, and the step starts the oscillation at close to its final amplitude. Wake-up,
-from en to the swing within 10 % of its final value, is 0.77, 0.67, 0.87 ms at tt, slow and fast (limit 3 ms, extracted,
-CI run). The model, which integrates the nonlinear ladder in time from the release step, predicts 0.67, 0.67, 0.88 ms.
-ready therefore comes about 1.8 ms after the output has settled.
+from en to the swing within 10 % of its final value, is 0.78, 0.67, 0.97 ms at tt, slow and fast (limit 3 ms, extracted,
+CI run of commit 1b5dfcd). The model, which integrates the nonlinear ladder in time from the release step, predicted
+0.67, 0.67, 0.88 ms in the CI run of commit 279ccd2. ready therefore comes 1.6 to 1.9 ms after the output has
+settled.
 
 ![Wake-up at tt](wakeup_tt.png)
 
@@ -153,8 +165,9 @@ so the best code lands within 1.6 % of 10 kHz wherever the untrimmed frequency f
 
 ![Frequency against code at tt](codes_tt.png)
 
-After the trim, the frequency stays within 0.37 % of 10 kHz at tt, slow and fast (limit 6 %, CI run). At a
-fixed code it moves about 70 ppm/C on typical process:
+After the trim, the frequency is 0.89, 1.61 and 0.45 % from 10 kHz at tt, slow and fast, with the code chosen at
+27 C and 1.8 V and then held at the corner's own supply and temperature (codes 8, 11 and 5; limit 6 %, CI run of
+commit 1b5dfcd). At a fixed code it moved about 70 ppm/C on typical process in the run of the plot below:
 
 ![Frequency against temperature at tt](freq_temp_tt.png)
 
